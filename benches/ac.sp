@@ -1,0 +1,55 @@
+* ==============================================================================
+* ac.sp  Input match and Rollett K over the 16 codes
+* ==============================================================================
+.include benches/board.sp
+.include cells/balsa.sp
+.include benches/fixture.sp
+
+* ------------------------------------------------------------------------------
+* Supply, code and the two ports
+* ------------------------------------------------------------------------------
+.param code=0
+vdd     vdd 0 {vdd}
+vsrc    src 0 dc 0 ac 1
+* port 2 at the tank through a DC block, so the tank keeps its bias
+vport2  p2 0 dc 0 ac 0
+rport2  p2 p2r 50
+cport2  p2r tank 1
+
+vc3     c3i 0 {vdd*floor(code/8)}
+vc2     c2i 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc1     c1i 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc0     c0i 0 {vdd*(code-2*floor(code/2))}
+* calibration blocks powered down, as while amplifying
+vrg     rgi 0 0
+vto     toi 0 0
+vtl     tli 0 0
+vth     thi 0 0
+vsl     sli 0 0
+vst     sti 0 0
+vce     cei 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+let code = 0
+while code < 16
+  alterparam code = $&code
+  reset
+  alter vsrc acmag=1
+  alter vport2 acmag=0
+  ac lin 9 2.40e9 2.48e9
+  wrdata ac_band_{$&code}_a.txt v(in) v(src) v(tank) i(vport2)
+  ac dec 20 0.1e9 10e9
+  wrdata ac_wide_{$&code}_a.txt v(in) v(src) v(tank) i(vport2)
+  alter vsrc acmag=0
+  alter vport2 acmag=1
+  ac lin 9 2.40e9 2.48e9
+  wrdata ac_band_{$&code}_b.txt v(in) v(src) v(tank) i(vport2)
+  ac dec 20 0.1e9 10e9
+  wrdata ac_wide_{$&code}_b.txt v(in) v(src) v(tank) i(vport2)
+  let code = code + 1
+end
+.endc
+.end

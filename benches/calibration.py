@@ -1,0 +1,190 @@
+# ==============================================================================
+# calibration.py  Whole-circuit calibration transient and 16-code AC sweep
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deck  # noqa: E402
+import measure  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+CLOCK_PERIOD = 20e-9
+CLOCK_DELAY = 10e-9
+RESET_RELEASE = 45e-9
+START_RISE = 62e-9
+START_FALL = 102e-9
+STOP = 690e-9
+TONE_PEAK = 0.02          # open circuit, -30 dBm available from 50 ohm
+TONE_LOW = 2.40e9
+TONE_HIGH = 2.48e9
+MID_CODE = 8
+MINUTES = 25
+
+TRANSIENT_VECTORS = ("v(clk)", "v(start)", "v(cal_en)", "v(code3)", "v(code2)", "v(code1)",
+                     "v(code0)", "v(range)", "v(comp_out)", "v(done)")
+
+# devices whose mismatch draw both decks must share: the 16 M1 units and the
+# comparator's input pair
+IDENTITY_DEVICES = [f"xdut.xcore.xm1_{unit:02d}" for unit in range(16)] + ["xdut.xcomp.xminp", "xdut.xcomp.xminn"]
+IDENTITY_PARAMETERS = ("delvto", "factuo")
+
+
+def identity_lines():
+    """Control lines that echo each device's drawn parameters and M1's bias."""
+    lines = []
+    for number, device in enumerate(IDENTITY_DEVICES):
+        for parameter in IDENTITY_PARAMETERS:
+            lines.append(f"let id_{parameter}_{number} = @n.{device}.nsg13_{'lv_nmos' if 'xm1' in device else 'lv_pmos'}[{parameter}]")
+            lines.append(f'echo "id_{parameter}_{number} = $&id_{parameter}_{number}"')
+    lines.append("let id_ids_m1 = @n.xdut.xcore.xm1_00.nsg13_lv_nmos[ids]")
+    lines.append('echo "id_ids_m1 = $&id_ids_m1"')
+    return "\n".join(lines)
+
+
+def identity_names():
+    names = [f"id_{parameter}_{number}" for number in range(len(IDENTITY_DEVICES))
+             for parameter in IDENTITY_PARAMETERS]
+    return names + ["id_ids_m1"]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def transient_deck(root):
+    """Power-up, start and the whole search with cal_sar co-simulated."""
+    edge = 100e-12
+    return deck.preamble(root, "calibration transient") + f""".include {root}/benches/cal_sar_cosim.sp
+.option method=gear reltol=1e-4
+
+* supply ramps up from zero, so the operating point below is a separate one
+vdd     vdd 0 dc {{vdd}} pwl(0 0 20n {{vdd}})
+
+* tone generator that steps between the band edges at tone_hi
+btone   src 0 v = {TONE_PEAK}*(min(max(v(tone_hi)/{{vdd}},0),1)*sin(2*pi*{TONE_HIGH}*time)
++       + (1-min(max(v(tone_hi)/{{vdd}},0),1))*sin(2*pi*{TONE_LOW}*time))
+
+* 50 MHz clock, power-on reset and start
+vclk    clk 0 pulse(0 {{vdd}} {CLOCK_DELAY} {edge} {edge} {CLOCK_PERIOD / 2 - edge} {CLOCK_PERIOD})
+vrst    rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + edge} {{vdd}})
+vstart  start 0 pwl(0 0 {START_RISE} 0 {START_RISE + edge} {{vdd}} {START_FALL} {{vdd}} {START_FALL + edge} 0)
+
+xsar    clk rst_n start comp_out {" ".join(deck.LOGIC_INPUTS)} done vdd 0 cal_sar_cosim
+
+.control
+op
+{identity_lines()}
+save {" ".join(vector[2:-1] for vector in TRANSIENT_VECTORS)}
+tran 10p {STOP} 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata calibration_tran.txt {" ".join(TRANSIENT_VECTORS)}
+.endc
+.end
+"""
+
+
+def ac_deck(root, levels):
+    """The same netlist with the logic held at levels, swept over the 16 codes."""
+    sources = "\n".join(f"v{name}  {name} 0 {levels[name]}" for name in deck.LOGIC_INPUTS[4:])
+    return deck.preamble(root, "calibration AC sweep") + f"""
+.param code=0
+vdd     vdd 0 {{vdd}}
+vsrc    src 0 dc 0 ac 1
+{deck.code_sources()}
+{sources}
+
+.control
+op
+{identity_lines()}
+{deck.gain_sweep_control(TONE_LOW, TONE_HIGH)}
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Analysis
+# ------------------------------------------------------------------------------
+
+def analyse_transient(data, vdd):
+    """Chosen code, range, cycles of the search and the logic's final levels."""
+    t = data["time"]
+    half = vdd / 2
+    start = measure.edges(t, data["v(start)"], half)
+    cal_en_fall = measure.edges(t, data["v(cal_en)"], half, rising=False)
+    if len(start) != 1:
+        raise measure.MeasureError("start did not rise exactly once")
+    cal_en_fall = cal_en_fall[cal_en_fall > start[0]]
+    if len(cal_en_fall) == 0:
+        raise measure.MeasureError("cal_en never fell after start")
+    end = cal_en_fall[0]
+    cycles = measure.search_cycles(measure.edges(t, data["v(clk)"], half), start[0], end)
+
+    # the code must be held from the end of the search to the end of the run
+    settled = t > end + 2e-9
+    if not np.any(settled):
+        raise measure.MeasureError("the run stops too soon after the search")
+    codes = {measure.code_from_levels([data[f"v(code{bit})"][index] for bit in (3, 2, 1, 0)], vdd)
+             for index in np.nonzero(settled)[0][::200]}
+    if len(codes) != 1:
+        raise measure.MeasureError(f"the code moved after the search: {sorted(codes)}")
+    if data["v(done)"][-1] < 0.8 * vdd:
+        raise measure.MeasureError("done is not high at the end of the run")
+    search = (t > start[0] + 6 * CLOCK_PERIOD) & (t < end)
+    range_level = np.median(data["v(range)"][search])
+    return {"code": codes.pop(), "search_cycles": cycles, "range": int(range_level > half),
+            "levels": {"rgi": vdd if range_level > half else 0}}
+
+
+def analyse_ac(values):
+    low, mid, high = (np.array([values[f"{edge}_{code}"] for code in range(16)]) for edge in ("glow", "gmid", "ghigh"))
+    return measure.tilt_db(low, high), mid
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    log = deck.run(transient_deck(root), folder, "calibration_tran", MINUTES)
+    identity_tran = measure.figures(log, identity_names())
+    transient = analyse_transient(measure.read_wrdata(folder / "calibration_tran.txt", TRANSIENT_VECTORS), vdd)
+
+    # amplify mode: calibration blocks off, range held as chosen
+    levels = {"rgi": transient["levels"]["rgi"], "toi": 0, "tli": 0, "thi": 0, "sli": 0, "sti": 0, "cei": 0}
+    log = deck.run(ac_deck(root, levels), folder, "calibration_ac", MINUTES)
+    identity_ac = measure.figures(log, identity_names())
+    tilts, g244 = analyse_ac(measure.figures(log, deck.gain_sweep_names()))
+
+    identity = measure.mismatch_identity(identity_tran, identity_ac)
+    if identity > 1e-6:
+        raise measure.MeasureError(f"the two decks drew different mismatch (relative {identity:.2e})")
+
+    code = transient["code"]
+    best = measure.least_tilt_code(tilts)
+    for number, tilt in enumerate(tilts):
+        print(f"tilt_db_code{number} = {tilt:.4f}")
+    print(f"search_cycles = {transient['search_cycles']}")
+    print(f"code = {code}")
+    print(f"best_code = {best}")
+    print(f"code_error_lsb = {measure.code_error_lsb(code, best)}")
+    print(f"tilt_db = {abs(tilts[code]):.4f}")
+    print(f"mid_tilt_db = {tilts[MID_CODE]:.4f}")
+    print(f"gain_db = {g244[code]:.3f}")
+    print(f"range = {transient['range']}")
+    print(f"identity_rel = {identity:.3e}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError) as error:
+        sys.exit(f"calibration: {error}")

@@ -1,0 +1,71 @@
+# ==============================================================================
+# deck.py  Deck assembly and ngspice runs for the command benches
+# ==============================================================================
+
+import os
+import subprocess
+import time
+from pathlib import Path
+
+import measure
+
+# the raw logic inputs of benches/fixture.sp, in the order of logic_buffers
+LOGIC_INPUTS = ("c3i", "c2i", "c1i", "c0i", "rgi", "toi", "tli", "thi", "sli", "sti", "cei")
+
+
+def preamble(root, title):
+    """Title, the corner's header and cells, and the board with the IP."""
+    lines = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".include {root}/{path}" for path in ("benches/board.sp", "cells/balsa.sp", "benches/fixture.sp")]
+    return "\n".join(lines) + "\n"
+
+
+def code_sources(prefix="v"):
+    """DC sources that set the four code inputs from the parameter code."""
+    return "\n".join([
+        f"{prefix}c3i c3i 0 {{vdd*floor(code/8)}}",
+        f"{prefix}c2i c2i 0 {{vdd*(floor(code/4)-2*floor(code/8))}}",
+        f"{prefix}c1i c1i 0 {{vdd*(floor(code/2)-2*floor(code/4))}}",
+        f"{prefix}c0i c0i 0 {{vdd*(code-2*floor(code/2))}}",
+    ])
+
+
+def run(text, folder, name, minutes):
+    """Write and run one deck in folder; its log text, or MeasureError."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    log = Path(folder) / f"{name}.log"
+    began = time.time()
+    try:
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output,
+                                    stderr=subprocess.STDOUT, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise measure.MeasureError(f"{name} ran past {minutes} minutes") from None
+    print(f"# {name}: ngspice exit {result.returncode} after {time.time() - began:.0f} s")
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed on {name}, see {log}")
+    return log.read_text(errors="replace")
+
+
+def gain_sweep_control(low, high):
+    """Control lines that echo the gain at low, mid-band and high for each code."""
+    return f"""let code = 0
+while code < 16
+  set code_now = "$&code"
+  alterparam code = $code_now
+  reset
+  ac lin 3 {low} {high}
+  let gain = db(v(tank)/0.5)
+  let g_low = gain[0]
+  let g_mid = gain[1]
+  let g_high = gain[2]
+  echo "glow_$code_now = $&g_low"
+  echo "gmid_$code_now = $&g_mid"
+  echo "ghigh_$code_now = $&g_high"
+  let code = $code_now + 1
+end"""
+
+
+def gain_sweep_names():
+    return [f"{edge}_{code}" for code in range(16) for edge in ("glow", "gmid", "ghigh")]

@@ -1,0 +1,81 @@
+* ==============================================================================
+* lna_core.sp  Inductively degenerated cascode LNA core
+* ==============================================================================
+
+.subckt lna_core rf_in rf_s tank iref vdd vss
+
+* ------------------------------------------------------------------------------
+* Input DC block and gate feed
+* ------------------------------------------------------------------------------
+* 45 um square is 3 pF, 22 ohm at 2.44 GHz, folded into the external Lg
+xcblock rf_in gate cap_cmim w=45u l=45u
+* 10 kohm keeps the feed's noise current far below the 50 ohm source's
+xrfeed  iref gate vss rppd w=0.5u l=18u
+
+* ------------------------------------------------------------------------------
+* Bias mirror, 1:16 with M1
+* ------------------------------------------------------------------------------
+* one M1 unit, so iref of 250 uA sets about 4 mA in M1
+xmb     iref iref vss vss sg13_lv_nmos w=17.5u l=0.13u ng=7
+* 0.6 pF shorts the feed resistor's far end at RF
+xcbias  iref vss cap_cmim w=20u l=20u
+
+* ------------------------------------------------------------------------------
+* M1, 16 units of 17.5 um
+* ------------------------------------------------------------------------------
+* RGO adds 40 ohm per instance whatever its fingers, so 16 instances give
+* about 2.9 ohm of gate resistance; 280 um at 4 mA is the power-constrained
+* optimum near Cgs of 0.3 pF
+xm1_00  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_01  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_02  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_03  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_04  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_05  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_06  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_07  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_08  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_09  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_10  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_11  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_12  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_13  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_14  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm1_15  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+
+* ------------------------------------------------------------------------------
+* M2 cascode, half of M1
+* ------------------------------------------------------------------------------
+* 140 um keeps the pole at drain1 above 10 GHz and M2 saturated with
+* 0.25 V of tank swing at 1.08 V
+xm2_0   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm2_1   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm2_2   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm2_3   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm2_4   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm2_5   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm2_6   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+xm2_7   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+
+* ------------------------------------------------------------------------------
+* Cascode gate and supply decoupling
+* ------------------------------------------------------------------------------
+* M2's gate sits on vdd itself; a series resistor here left 48 ohm of
+* reactance at the gate and cost a third of the tank's Q
+xcdec   vdd vss cap_cmim w=30u l=30u
+
+* ------------------------------------------------------------------------------
+* Tank damping
+* ------------------------------------------------------------------------------
+* 580 ohm sets the loaded Q near 4.5 at 27 C; the coil still carries about
+* half of the loss, so Q moves from about 5 cold to 4 hot
+xrdamp  vdd tank vss rppd w=2u l=4.2u
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+xwgate  gate vss cparasitic c=25f
+xwdrain drain1 vss cparasitic c=15f
+xwsrc   rf_s vss cparasitic c=20f
+
+.ends lna_core
