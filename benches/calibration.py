@@ -31,27 +31,26 @@ TRANSIENT_VECTORS = ("v(clk)", "v(start)", "v(cal_en)", "v(code3)", "v(code2)", 
                      "v(code0)", "v(range)", "v(comp_out)", "v(done)")
 
 # devices whose mismatch draw both decks must share: the 16 M1 units and the
-# comparator's input pair
-IDENTITY_DEVICES = [f"xdut.xcore.xm1_{unit:02d}" for unit in range(16)] + ["xdut.xcomp.xminp", "xdut.xcomp.xminn"]
-IDENTITY_PARAMETERS = ("delvto", "factuo")
+# comparator's input pair, compared by the parameters that the kit's mismatch
+# models draw for each instance
+IDENTITY_DEVICES = [f"xdut.xcore.xm1_{unit:02d}" for unit in range(16)] + ["xdut.xcomp.xin_p", "xdut.xcomp.xin_n"]
+IDENTITY_PARAMETERS = ("delvto", "factuo", "w", "l")
 
 
 def identity_lines():
-    """Control lines that echo each device's drawn parameters and M1's bias."""
+    """Control lines that echo each device's drawn parameters."""
     lines = []
     for number, device in enumerate(IDENTITY_DEVICES):
         for parameter in IDENTITY_PARAMETERS:
             lines.append(f"let id_{parameter}_{number} = @n.{device}.nsg13_{'lv_nmos' if 'xm1' in device else 'lv_pmos'}[{parameter}]")
             lines.append(f'echo "id_{parameter}_{number} = $&id_{parameter}_{number}"')
-    lines.append("let id_ids_m1 = @n.xdut.xcore.xm1_00.nsg13_lv_nmos[ids]")
-    lines.append('echo "id_ids_m1 = $&id_ids_m1"')
     return "\n".join(lines)
 
 
 def identity_names():
     names = [f"id_{parameter}_{number}" for number in range(len(IDENTITY_DEVICES))
              for parameter in IDENTITY_PARAMETERS]
-    return names + ["id_ids_m1"]
+    return names
 
 
 # ------------------------------------------------------------------------------
@@ -61,11 +60,11 @@ def identity_names():
 def transient_deck(root):
     """Power-up, start and the whole search with cal_sar co-simulated."""
     edge = 100e-12
-    return deck.preamble(root, "calibration transient") + f""".include {root}/benches/cal_sar_cosim.sp
+    return deck.preamble(root, "calibration transient") + deck.cosim(root) + f"""
 .option method=gear reltol=1e-4
 
-* supply ramps up from zero, so the operating point below is a separate one
-vdd     vdd 0 dc {{vdd}} pwl(0 0 20n {{vdd}})
+* supply ramps up from zero
+vdd     vdd 0 pwl(0 0 20n {{vdd}})
 
 * tone generator that steps between the band edges at tone_hi
 btone   src 0 v = {TONE_PEAK}*(min(max(v(tone_hi)/{{vdd}},0),1)*sin(2*pi*{TONE_HIGH}*time)
@@ -79,10 +78,10 @@ vstart  start 0 pwl(0 0 {START_RISE} 0 {START_RISE + edge} {{vdd}} {START_FALL} 
 xsar    clk rst_n start comp_out {" ".join(deck.LOGIC_INPUTS)} done vdd 0 cal_sar_cosim
 
 .control
-op
-{identity_lines()}
+* no operating point before the transient: d_cosim's Icarus image runs once
 save {" ".join(vector[2:-1] for vector in TRANSIENT_VECTORS)}
 tran 10p {STOP} 0 10p
+{identity_lines()}
 set wr_singlescale
 set wr_vecnames
 wrdata calibration_tran.txt {" ".join(TRANSIENT_VECTORS)}

@@ -20,6 +20,11 @@ def preamble(root, title):
     return "\n".join(lines) + "\n"
 
 
+def cosim(root):
+    """The co-simulation wrapper, with the project's root put in its image path."""
+    return (Path(root) / "benches/cal_sar_cosim.sp").read_text().replace("$ROOT", str(root))
+
+
 def code_sources(prefix="v"):
     """DC sources that set the four code inputs from the parameter code."""
     return "\n".join([

@@ -31,8 +31,10 @@ MEASURE_CYCLES = (
     {"toi": 1, "tli": 0, "thi": 0, "sti": 0},
     {"toi": 1, "tli": 0, "thi": 0, "sti": 1},
 )
-# the range step: 2.40 GHz reading against the threshold, at the mid code
+# the range step: 2.40 GHz reading against the threshold, at the mid code,
+# after a cycle in which only cal_en has risen
 RANGE_CYCLES = (
+    {"toi": 0, "tli": 0, "thi": 0, "sli": 0, "sti": 0},
     {"toi": 0, "tli": 1, "thi": 1, "sli": 1, "sti": 0},
     {"toi": 0, "tli": 1, "thi": 1, "sli": 1, "sti": 0},
     {"toi": 0, "tli": 0, "thi": 0, "sli": 1, "sti": 0},
