@@ -17,10 +17,10 @@ import measure  # noqa: E402
 # ------------------------------------------------------------------------------
 CLOCK_PERIOD = 20e-9
 CLOCK_DELAY = 10e-9
-RESET_RELEASE = 45e-9
-START_RISE = 62e-9
-START_FALL = 102e-9
-STOP = 690e-9
+RESET_RELEASE = 25e-9
+START_RISE = 42e-9
+START_FALL = 82e-9
+STOP = 670e-9
 TONE_PEAK = 0.02          # open circuit, -30 dBm available from 50 ohm
 TONE_LOW = 2.40e9
 TONE_HIGH = 2.48e9
@@ -61,7 +61,11 @@ def transient_deck(root):
     """Power-up, start and the whole search with cal_sar co-simulated."""
     edge = 100e-12
     return deck.preamble(root, "calibration transient") + deck.cosim(root) + f"""
-.option method=gear reltol=1e-4
+* Trapezoidal steps of 7 ps at most: gear at 10 ps moved the tank's
+* resonance in the transient by a code against the AC sweep, and on a lone
+* RLC tank 7 ps leaves 0.02 dB of tilt error. The default
+* reltol is kept, because 1e-4 made the run 2.6 times slower.
+.option method=trap
 
 * supply ramps up from zero
 vdd     vdd 0 pwl(0 0 20n {{vdd}})
@@ -80,7 +84,7 @@ xsar    clk rst_n start comp_out {" ".join(deck.LOGIC_INPUTS)} done vdd 0 cal_sa
 .control
 * no operating point before the transient: d_cosim's Icarus image runs once
 save {" ".join(vector[2:-1] for vector in TRANSIENT_VECTORS)}
-tran 10p {STOP} 0 10p
+tran 7p {STOP} 0 7p
 {identity_lines()}
 set wr_singlescale
 set wr_vecnames

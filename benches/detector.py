@@ -83,7 +83,8 @@ def pwl_sources(cycles):
 
 def transient_deck(root, cycles):
     stop = POWER_UP + len(cycles) * CYCLE + 2e-9
-    return deck.preamble(root, "detector transient") + f""".option method=gear reltol=1e-4
+    return deck.preamble(root, "detector transient") + f"""* trapezoidal steps of 7 ps at most, as the calibration transient
+.option method=trap
 vdd     vdd 0 dc {{vdd}} pwl(0 0 20n {{vdd}})
 btone   src 0 v = {TONE_PEAK}*(min(max(v(tone_hi)/{{vdd}},0),1)*sin(2*pi*{TONE_HIGH}*time)
 +       + (1-min(max(v(tone_hi)/{{vdd}},0),1))*sin(2*pi*{TONE_LOW}*time))
@@ -91,7 +92,7 @@ btone   src 0 v = {TONE_PEAK}*(min(max(v(tone_hi)/{{vdd}},0),1)*sin(2*pi*{TONE_H
 
 .control
 save {" ".join(vector[2:-1] for vector in VECTORS)}
-tran 10p {stop:.4e} 0 10p
+tran 7p {stop:.4e} 0 7p
 set wr_singlescale
 set wr_vecnames
 wrdata detector_tran.txt {" ".join(VECTORS)}

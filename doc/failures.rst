@@ -59,3 +59,62 @@ Cause
 Fix
    Values carried across analyses are kept in shell variables (set), and each
    code's figure is echoed in the plot that made it.
+
+2.2 Co-simulated logic dead after an operating point
+----------------------------------------------------
+Symptom
+   The first calibration transients printed "This VVP simulation has already
+   run and can not be reused", and four of nine runs hung.
+Cause
+   The deck ran op before tran. d_cosim starts its Icarus image once, so
+   the transient found it spent.
+Fix
+   The transient deck runs no operating point of its own. The mismatch
+   check reads the drawn device parameters after the transient instead.
+
+2.3 Calibration off by two codes from integration error
+-------------------------------------------------------
+Symptom
+   At typical and with the coil 8% high and low, the search chose a code two
+   below the least-tilt code every time (5 against 7 at typical, run
+   calibration at tt with gear and 10 ps steps).
+Cause
+   The held difference showed a reading offset of about 0.25 dB of tilt.
+   A plain RLC tank at 2.40 and 2.48 GHz, run alone, showed that gear
+   integration at 10 ps steps shifts the ratio of the two band-edge
+   amplitudes by +0.17 dB against the exact answer. Trapezoidal steps of
+   10 ps left 0.04 dB and of 5 ps 0.01 dB.
+Fix
+   The calibration and detector transients use trapezoidal integration with
+   5 ps steps at most.
+
+3 Calibration chain
+===================
+
+3.1 Range step read an unsettled detector
+-----------------------------------------
+Symptom
+   With the first detector, the range step chose the higher gain at typical
+   and the detector then clipped near 0.1 V for every bit.
+Cause
+   After cal_en rose, the detector output took about 25 ns to recover from a
+   dip and the holds started from 0 V, so hold_lo still read 0.675 V against
+   a threshold of 0.343 V at the range step's strobe.
+Fix
+   The second detector parks its mirror gate at vdd while powered down, so
+   its output starts near its no-signal level and settles within 34 ns of
+   cal_en rising at every corner.
+
+3.2 Unequal hold steps on the two holds
+---------------------------------------
+Symptom
+   In the calibration transient at typical the 2.40 GHz hold stepped by
+   -2.6 mV when it opened and the 2.48 GHz hold by +2.2 mV, which adds
+   about 5 mV to the held difference.
+Cause
+   track_lo falls on the clock edge on which track_hi rises, so the
+   2.40 GHz hold opens while the other hold's switch turns on and kicks
+   the detector output. The 2.48 GHz hold opens with nothing else moving.
+Fix
+   Not fixed yet. The two holds need to open under the same conditions, for
+   example with track_hi rising half a cycle after track_lo falls.

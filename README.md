@@ -1,0 +1,64 @@
+# BALSA
+
+BALSA is a 2.44 GHz low-noise amplifier for a Bluetooth Low Energy receiver on IHP SG13G2. An inductively degenerated cascode of sg13_lv nMOS drives an LC tank, which feeds the mixer input. At power-up the amplifier centres its own tank. A bench tone of -30 dBm available is applied at 2.40 GHz and at 2.48 GHz in turn. One square-law envelope detector measures the tank swing at both frequencies, two matched track-and-holds keep the readings, and a StrongARM comparator decides which is larger. A 4-bit successive-approximation search (cal_sar, SystemVerilog) moves a binary-weighted cap_cmim bank until the two band edges have equal gain, and then powers the calibration blocks down.
+
+Both band edges pass through the same amplifier, detector and holds, so detector gain and offset, amplifier gain, kickback and hold step cancel to first order. This ratiometric tilt measurement needs no trim at test.
+
+```
+ 50 ohm tone -> Lg (ext, Q 15) -> rf_in |DC block| M1 (16 units) --- rf_s -> Ls (ext, Q 15)
+                                                    |
+                                         M2 cascode (gate at vdd)
+                                                    |
+    vdd -- tank coil (2 nH, Q 8) --+------- tank ---+---- mixer input 150 fF || 2 kohm
+                                   |         |
+                          tune_bank (4 bit)  +--> env_detector --+--> track_hold (2.40 GHz) --+
+                             code[3:0]            range, thr     +--> track_hold (2.48 GHz) --+--> strongarm --> comp_out
+ cal_sar (co-simulated through d_cosim): start, comp_out -> code, range, tone_hi, track_lo, track_hi, select, strobe, cal_en, done
+```
+
+## 1 Results
+
+The table below gives each locked row at the typical corner, from the schematic with estimated wire loads. Each figure names the `signoff` run that made it. No layout exists yet, so no figure here is from an extracted netlist, and no model figure exists yet. The rows at the other corners, in mismatch and with the coil moved are in build/signoff/balsa/spec/table.md after a run, and every row not met is listed in signoff/pending.
+
+RESULTS_TABLE
+
+## 2 Ports
+
+The top level `balsa` (cells/balsa.sp) has these ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_in | in | RF input, after the external Lg |
+| rf_s | inout | M1 source, to the external Ls |
+| tank | out | tank node, to the mixer |
+| iref | in | bias reference current, 250 uA into the 1:16 mirror |
+| code3 to code0 | in | bank code, high adds capacitance |
+| cal_en | in | powers the detector, both track-and-holds and the comparator |
+| range | in | detector gain setting, high is the lower gain |
+| track_lo, track_hi | in | each track-and-hold tracks while its input is high |
+| select | in | the 2.48 GHz track-and-hold takes the detector threshold while high |
+| strobe | in | comparator clock, evaluates while high |
+| comp_out | out | high when the tank amplitude at 2.40 GHz exceeds that at 2.48 GHz, or in the range step when the detector signal exceeds its threshold |
+| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
+
+## 3 Building and testing
+
+The project needs these tools, which its machine provides: ngspice 45 with its XSPICE code models and the Icarus bridge ivlng.so, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+| Command | Does |
+|---|---|
+| `make` | builds the Icarus image of cal_sar (build/rtl/cal_sar.vvp), which d_cosim loads |
+| `make test` | runs the pytest tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `signoff sim signoff/balsa.toml BENCH --corner tt --samples 0` | runs one bench at one corner while designing |
+| `.ci/run` | checks the tools, installs the Python packages if missing, then `make clean`, `make` and `make test` |
+
+## 4 Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, balsa.sp at the top with the tank coil |
+| rtl/ | cal_sar.sv |
+| benches/ | ngspice decks, the command benches' Python, the co-simulation wrapper, the bench board (coils, mixer load, logic buffers) |
+| signoff/ | balsa.toml, the locked balsa.limits.toml, pending |
+| tests/ | pytest tests of the benches' own measurement code, and their cases |
+| doc/ | design review and failure notes |
