@@ -1,0 +1,162 @@
+track_hold bench: hold step, step difference, droop and settling of two instances
+* ==============================================================================
+* track_hold.sp  Two matched track-and-holds on the comparator
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies and logic
+* ------------------------------------------------------------------------------
+
+vdd        vdd       0  {vdd}
+
+vcal       cal_src   0  pwl(0 0 5n 0 5.1n {vdd})
+vtrack_lo  tlo_src   0  pulse(0 {vdd} 10n 100p 100p 39.9n 150n)
+vtrack_hi  thi_src   0  pulse(0 {vdd} 10n 100p 100p 39.9n 150n)
+vselect    sel_src   0  pwl(0 {vdd} 440n {vdd} 440.1n 0)
+vstrobe    stb_src   0  0
+
+xbuf_cal   cal_en    cal_src  vdd 0 sg13g2_buf_2
+xbuf_tlo   track_lo  tlo_src  vdd 0 sg13g2_buf_2
+xbuf_thi   track_hi  thi_src  vdd 0 sg13g2_buf_2
+xbuf_sel   select    sel_src  vdd 0 sg13g2_buf_2
+xbuf_stb   strobe    stb_src  vdd 0 sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* Detector stand-in
+* ------------------------------------------------------------------------------
+* The level changes 6 ns before each track, after 100 ns of hold with a still
+* input. The last change is the 50 mV step for settling. thr leaves det in the
+* last cycle while both instances track det. Each instance gets its own 10 kohm
+* copies of det and thr because at the top the two never track one output
+* together.
+
+vdet   det_src 0 pwl(0 0.2  154n 0.2  155n {vdd-0.3}  304n {vdd-0.3}  305n 0.5
++                    454n 0.5  455n 0.55)
+vthr   thr_src 0 pwl(0 0.2  154n 0.2  155n {vdd-0.3}  304n {vdd-0.3}  305n 0.5
++                    454n 0.5  455n 0.55  480n 0.55  481n 0.45)
+
+xr_dlo det_lo det_src 0 rppd w=1u l=38.7u   ; 10 kohm
+xr_dhi det_hi det_src 0 rppd w=1u l=38.7u
+xr_tlo thr_lo thr_src 0 rppd w=1u l=38.7u
+xr_thi thr_hi thr_src 0 rppd w=1u l=38.7u
+
+* ------------------------------------------------------------------------------
+* Track-and-holds and comparator load
+* ------------------------------------------------------------------------------
+
+xth_lo det_lo thr_lo 0      track_lo cal_en hold_lo vdd 0 track_hold
+xth_hi det_hi thr_hi select track_hi cal_en hold_hi vdd 0 track_hold
+xw_lo  hold_lo 0 cparasitic c=10f
+xw_hi  hold_hi 0 cparasitic c=10f
+
+xcomp  hold_hi hold_lo strobe cal_en comp_out vdd 0 strongarm
+xload  comp_load comp_out vdd 0 sg13g2_buf_2
+
+.option method=gear reltol=1e-4
+.save v(hold_lo) v(hold_hi) v(det_src) v(track_lo)
+
+.control
+tran 20p 610n 0 100p
+
+* Every measure starts from a sentinel, and no figure is printed if one stays.
+let valid = 1
+let none = 1e9
+
+* ------------------------------------------------------------------------------
+* Hold step, droop and feedthrough, one cycle a level
+* ------------------------------------------------------------------------------
+
+let levels = vector(4)
+let steps = vector(4)
+let step_diffs = vector(4)
+let droops = vector(4)
+let feeds = vector(3)
+let k = 0
+while k < 4
+  let tc = 10n + k*150n
+  let t_pre = tc + 39.5n
+  let t_post = tc + 42n
+  let t_end = tc + 142n
+  let t_move = tc + 149n
+  let pre_lo = none
+  let pre_hi = none
+  let post_lo = none
+  let post_hi = none
+  let end_lo = none
+  let end_hi = none
+  let src_end = none
+  let src_move = none
+  let move_lo = none
+  meas tran pre_lo   find v(hold_lo) at=$&t_pre
+  meas tran pre_hi   find v(hold_hi) at=$&t_pre
+  meas tran post_lo  find v(hold_lo) at=$&t_post
+  meas tran post_hi  find v(hold_hi) at=$&t_post
+  meas tran end_lo   find v(hold_lo) at=$&t_end
+  meas tran end_hi   find v(hold_hi) at=$&t_end
+  if pre_lo > 1e8 | pre_hi > 1e8 | post_lo > 1e8 | post_hi > 1e8 | end_lo > 1e8 | end_hi > 1e8
+    let valid = 0
+  end
+  let levels[k] = pre_lo
+  let steps[k] = max(abs(post_lo - pre_lo), abs(post_hi - pre_hi))*1e3
+  let step_diffs[k] = ((post_hi - pre_hi) - (post_lo - pre_lo))*1e3
+  let droops[k] = max(abs(end_lo - post_lo), abs(end_hi - post_hi))*1e3
+  if k < 3
+    meas tran src_end  find v(det_src) at=$&t_end
+    meas tran src_move find v(det_src) at=$&t_move
+    meas tran move_lo  find v(hold_lo) at=$&t_move
+    if src_end > 1e8 | src_move > 1e8 | move_lo > 1e8
+      let valid = 0
+    end
+    let feeds[k] = abs((move_lo - end_lo)/(src_move - src_end))*100
+  end
+  let step_k = steps[k]
+  let diff_k = step_diffs[k]
+  let droop_k = droops[k]
+  echo "level $&pre_lo V: step $&step_k mV, step difference $&diff_k mV, droop $&droop_k mV"
+  let k = k + 1
+end
+
+* ------------------------------------------------------------------------------
+* Settling of the last cycle, 50 mV from 10 kohm
+* ------------------------------------------------------------------------------
+
+let tc = 460n
+let t_stop = tc + 39.5n
+let error_lo = abs(v(hold_lo) - v(det_src))
+let error_hi = abs(v(hold_hi) - v(det_src))
+let t_rise = none
+let t_lo = none
+let t_hi = none
+meas tran t_rise when v(track_lo)=0.6 rise=1 from=$&tc
+meas tran t_lo   when error_lo=0.5m fall=last from=$&tc to=$&t_stop
+meas tran t_hi   when error_hi=0.5m fall=last from=$&tc to=$&t_stop
+if t_rise > 1e8 | t_lo > 1e8 | t_hi > 1e8
+  let valid = 0
+end
+let settle = (max(t_lo, t_hi) - t_rise)*1e9
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+let step_worst = vecmax(steps)
+let diff_worst = vecmax(abs(step_diffs))
+let droop_worst = vecmax(droops)
+let feed_worst = vecmax(feeds)
+let step_low = steps[0]
+let step_high = steps[1]
+let step_mid = steps[2]
+if valid > 0
+  echo "hold_step_mv = $&step_worst"
+  echo "hold_step_low_mv = $&step_low"
+  echo "hold_step_mid_mv = $&step_mid"
+  echo "hold_step_high_mv = $&step_high"
+  echo "hold_step_diff_mv = $&diff_worst"
+  echo "droop_mv = $&droop_worst"
+  echo "feedthrough_pct = $&feed_worst"
+  echo "settle_ns = $&settle"
+else
+  echo "track_hold bench: a measure failed, no figures printed"
+end
+.endc
+.end
