@@ -33,16 +33,18 @@ TRANSIENT_VECTORS = ("v(clk)", "v(start)", "v(cal_en)", "v(code3)", "v(code2)", 
 # devices whose mismatch draw both decks must share: the 16 M1 units and the
 # comparator's input pair, compared by the parameters that the kit's mismatch
 # models draw for each instance
-IDENTITY_DEVICES = [f"xdut.xcore.xm1_{unit:02d}" for unit in range(16)] + ["xdut.xcomp.xin_p", "xdut.xcomp.xin_n"]
+IDENTITY_DEVICES = ([(f"xdut.xcore.xm1_{unit:02d}", "nmos") for unit in range(16)]
+                    + [(f"xdut.xcomp.xinn_{side}{unit}", "nmos") for side in "pn" for unit in range(1, 5)]
+                    + [(f"xdut.xcomp.xinp_{side}{unit}", "pmos") for side in "pn" for unit in range(1, 3)])
 IDENTITY_PARAMETERS = ("delvto", "factuo", "w", "l")
 
 
 def identity_lines():
     """Control lines that echo each device's drawn parameters."""
     lines = []
-    for number, device in enumerate(IDENTITY_DEVICES):
+    for number, (device, kind) in enumerate(IDENTITY_DEVICES):
         for parameter in IDENTITY_PARAMETERS:
-            lines.append(f"let id_{parameter}_{number} = @n.{device}.nsg13_{'lv_nmos' if 'xm1' in device else 'lv_pmos'}[{parameter}]")
+            lines.append(f"let id_{parameter}_{number} = @n.{device}.nsg13_lv_{kind}[{parameter}]")
             lines.append(f'echo "id_{parameter}_{number} = $&id_{parameter}_{number}"')
     return "\n".join(lines)
 

@@ -60,7 +60,7 @@ set decided = 1
 op
 let half_v = v(vdd)/2
 let mid_v = (v(vdd) - 0.1)/2
-let top_v = v(vdd) - 0.3
+let top_v = v(vdd) - 0.25
 set half = "$&half_v"
 set cm_mid = "$&mid_v"
 set cm_top = "$&top_v"

@@ -30,9 +30,9 @@ xbuf_stb   strobe    stb_src  vdd 0 sg13g2_buf_2
 * copies of det and thr because at the top the two never track one output
 * together.
 
-vdet   det_src 0 pwl(0 0.2  154n 0.2  155n {vdd-0.3}  304n {vdd-0.3}  305n 0.5
+vdet   det_src 0 pwl(0 0.2  154n 0.2  155n {vdd-0.25}  304n {vdd-0.25}  305n 0.5
 +                    454n 0.5  455n 0.55)
-vthr   thr_src 0 pwl(0 0.2  154n 0.2  155n {vdd-0.3}  304n {vdd-0.3}  305n 0.5
+vthr   thr_src 0 pwl(0 0.2  154n 0.2  155n {vdd-0.25}  304n {vdd-0.25}  305n 0.5
 +                    454n 0.5  455n 0.55  480n 0.55  481n 0.45)
 
 xr_dlo det_lo det_src 0 rppd w=1u l=38.7u   ; 10 kohm
@@ -117,6 +117,20 @@ while k < 4
 end
 
 * ------------------------------------------------------------------------------
+* Power-down level and the first track after it
+* ------------------------------------------------------------------------------
+* cal_en rises at 5 ns and the first track starts from the clamp level.
+
+let parked = none
+let first_end = none
+meas tran parked    find v(hold_lo) at=9.5n
+meas tran first_end find v(hold_lo) at=49.5n
+if parked > 1e8 | first_end > 1e8
+  let valid = 0
+end
+let first_error = abs(first_end - 0.2)*1e3
+
+* ------------------------------------------------------------------------------
 * Settling of the last cycle, 50 mV from 10 kohm
 * ------------------------------------------------------------------------------
 
@@ -155,6 +169,8 @@ if valid > 0
   echo "droop_mv = $&droop_worst"
   echo "feedthrough_pct = $&feed_worst"
   echo "settle_ns = $&settle"
+  echo "parked_v = $&parked"
+  echo "first_track_error_mv = $&first_error"
 else
   echo "track_hold bench: a measure failed, no figures printed"
 end

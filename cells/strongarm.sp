@@ -1,5 +1,5 @@
 * ==============================================================================
-* strongarm.sp  pMOS-input StrongARM comparator with NAND SR latch
+* strongarm.sp  Complementary-input StrongARM comparator with NAND SR latch
 * ==============================================================================
 
 .subckt strongarm inp inn strobe cal_en out vdd vss
@@ -7,63 +7,145 @@
 * ------------------------------------------------------------------------------
 * Clock gating
 * ------------------------------------------------------------------------------
-* clk_n is low while evaluating and high in reset or power-down.
+* gate_n and clk_n are high in reset, clk is high while evaluating.
 
-xgate_pn1 gate_n strobe vdd    vdd sg13_lv_pmos w=1u   l=0.13u
-xgate_pn2 gate_n cal_en vdd    vdd sg13_lv_pmos w=1u   l=0.13u
-xgate_nn1 gate_n strobe gate_s vss sg13_lv_nmos w=1u   l=0.13u
-xgate_nn2 gate_s cal_en vss    vss sg13_lv_nmos w=1u   l=0.13u
-xgate_pi  clk    gate_n vdd    vdd sg13_lv_pmos w=2u   l=0.13u
-xgate_ni  clk    gate_n vss    vss sg13_lv_nmos w=1u   l=0.13u
-xclk_p    clk_n  clk    vdd    vdd sg13_lv_pmos w=6u   l=0.13u  ng=3  ; drives the tail gate and four resets
-xclk_n    clk_n  clk    vss    vss sg13_lv_nmos w=3u   l=0.13u  ng=2
+xgate_pn1 gate_n  strobe  vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xgate_pn2 gate_n  cal_en  vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xgate_nn1 gate_n  strobe  gate_s  vss  sg13_lv_nmos w=1u    l=0.13u
+xgate_nn2 gate_s  cal_en  vss     vss  sg13_lv_nmos w=1u    l=0.13u
+xclk_p    clk     gate_n  vdd     vdd  sg13_lv_pmos w=6u    l=0.13u  ng=3
+xclk_n    clk     gate_n  vss     vss  sg13_lv_nmos w=3u    l=0.13u  ng=2
+xclkn_p   clk_n   clk     vdd     vdd  sg13_lv_pmos w=6u    l=0.13u  ng=3
+xclkn_n   clk_n   clk     vss     vss  sg13_lv_nmos w=3u    l=0.13u  ng=2
+
+* ------------------------------------------------------------------------------
+* nMOS input pair
+* ------------------------------------------------------------------------------
+* Each side is four repeated instances, because the kit draws its length error
+* once an instance. 32 um2 a side for offset at the top of the input range.
+
+xtail_n   tail_n  clk_d   vss     vss  sg13_lv_nmos w=12u   l=0.13u  ng=6
+xinn_p1   di_p    inp     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
+xinn_p2   di_p    inp     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
+xinn_p3   di_p    inp     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
+xinn_p4   di_p    inp     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
+xinn_n1   di_n    inn     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
+xinn_n2   di_n    inn     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
+xinn_n3   di_n    inn     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
+xinn_n4   di_n    inn     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
+
+* ------------------------------------------------------------------------------
+* pMOS input pair and pull-downs
+* ------------------------------------------------------------------------------
+* Below about 0.45 V the nMOS pair is off. The pMOS pair then charges pre_p and
+* pre_n, and the pull-downs beside the nMOS pair discharge the opposite side,
+* so both pairs push the latch the same way and their kicks on the inputs
+* partly cancel.
+
+xtail_p   tail_p  clk_n   vdd     vdd  sg13_lv_pmos w=12u   l=0.13u  ng=6
+xinp_p1   pre_p   inp     tail_p  vdd  sg13_lv_pmos w=10u   l=0.5u   ng=5
+xinp_p2   pre_p   inp     tail_p  vdd  sg13_lv_pmos w=10u   l=0.5u   ng=5
+xinp_n1   pre_n   inn     tail_p  vdd  sg13_lv_pmos w=10u   l=0.5u   ng=5
+xinp_n2   pre_n   inn     tail_p  vdd  sg13_lv_pmos w=10u   l=0.5u   ng=5
+xpd_p1    di_p    pre_n   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
+xpd_p2    di_p    pre_n   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
+xpd_p3    di_p    pre_n   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
+xpd_p4    di_p    pre_n   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
+xpd_n1    di_n    pre_p   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
+xpd_n2    di_n    pre_p   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
+xpd_n3    di_n    pre_p   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
+xpd_n4    di_n    pre_p   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
 
 * ------------------------------------------------------------------------------
 * Latch core
 * ------------------------------------------------------------------------------
+* lat_p falls when inp is above inn. The nMOS pair gains little at the top of
+* the range, so the cross-coupled nMOS are large to keep their offset down.
 
-xtail  tail  clk_n vdd  vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xin_p  int_p inp   tail vdd sg13_lv_pmos w=32u l=0.5u  ng=16  ; 16 um2 a side for offset
-xin_n  int_n inn   tail vdd sg13_lv_pmos w=32u l=0.5u  ng=16
-xcp_p  lat_p lat_n int_p vdd sg13_lv_pmos w=4u  l=0.2u  ng=2
-xcp_n  lat_n lat_p int_n vdd sg13_lv_pmos w=4u  l=0.2u  ng=2
-xcn_p  lat_p lat_n vss  vss sg13_lv_nmos w=2u  l=0.2u  ng=1
-xcn_n  lat_n lat_p vss  vss sg13_lv_nmos w=2u  l=0.2u  ng=1
-
-* reset to vss
-xrst_ip int_p clk_n vss vss sg13_lv_nmos w=1u l=0.13u
-xrst_in int_n clk_n vss vss sg13_lv_nmos w=1u l=0.13u
-xrst_lp lat_p clk_n vss vss sg13_lv_nmos w=1u l=0.13u
-xrst_ln lat_n clk_n vss vss sg13_lv_nmos w=1u l=0.13u
+xcn_p1    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=6u    l=1u     ng=2
+xcn_p2    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=6u    l=1u     ng=2
+xcn_p3    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=6u    l=1u     ng=2
+xcn_p4    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=6u    l=1u     ng=2
+xcn_n1    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=6u    l=1u     ng=2
+xcn_n2    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=6u    l=1u     ng=2
+xcn_n3    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=6u    l=1u     ng=2
+xcn_n4    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=6u    l=1u     ng=2
+xcp_p1    lat_p   lat_n   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
+xcp_p2    lat_p   lat_n   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
+xcp_p3    lat_p   lat_n   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
+xcp_p4    lat_p   lat_n   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
+xcp_n1    lat_n   lat_p   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
+xcp_n2    lat_n   lat_p   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
+xcp_n3    lat_n   lat_p   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
+xcp_n4    lat_n   lat_p   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
 
 * ------------------------------------------------------------------------------
-* Output inverters and SR latch
+* Reset
 * ------------------------------------------------------------------------------
-* lat_n rises when inp is above inn, so set_n pulls out high.
+* Every reset device lets go before its tail turns on (pre resets on gate_n,
+* nMOS tail on the delayed clk_d), so no reset fights the pairs and its
+* mismatch stays out of the offset.
 
-xinv_pp  rst_n lat_p vdd vdd sg13_lv_pmos w=1u   l=0.13u
-xinv_pn  rst_n lat_p vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinv_np  set_n lat_n vdd vdd sg13_lv_pmos w=1u   l=0.13u
-xinv_nn  set_n lat_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrst_lp   lat_p   clk     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xrst_ln   lat_n   clk     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xrst_dp   di_p    clk     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xrst_dn   di_n    clk     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xrst_pp   pre_p   gate_n  vss     vss  sg13_lv_nmos w=1u    l=0.13u
+xrst_pn   pre_n   gate_n  vss     vss  sg13_lv_nmos w=1u    l=0.13u
+
+* Both tails are parked in reset so that neither pair conducts. A floating tail
+* drifts for hundreds of ns after the input moves and drags the held inputs
+* through the pairs' gate capacitance.
+xrst_tn   tail_n  clk     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xrst_tp   tail_p  gate_n  vss     vss  sg13_lv_nmos w=1u    l=0.13u
+
+* ------------------------------------------------------------------------------
+* Output buffers and SR latch
+* ------------------------------------------------------------------------------
+* Two inverters a side keep the SR latch's state off lat_p and lat_n, which
+* otherwise gave 4 to 10 mV of hysteresis. The first inverter switches near
+* 0.3 V, because both latch nodes dip to about 0.5 V before they part and a
+* mid-rail threshold let that dip glitch out high.
+
+xb1_pp    mid_p   lat_p   vdd     vdd  sg13_lv_pmos w=0.7u  l=0.2u
+xb1_pn    mid_p   lat_p   vss     vss  sg13_lv_nmos w=2u    l=0.13u
+xb2_pp    set_n   mid_p   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xb2_pn    set_n   mid_p   vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
+xb1_np    mid_n   lat_n   vdd     vdd  sg13_lv_pmos w=0.7u  l=0.2u
+xb1_nn    mid_n   lat_n   vss     vss  sg13_lv_nmos w=2u    l=0.13u
+xb2_np    rst_n   mid_n   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xb2_nn    rst_n   mid_n   vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
 
 * out = nand(set_n, out_n)
-xsr_op1 out    set_n vdd    vdd sg13_lv_pmos w=2u l=0.13u
-xsr_op2 out    out_n vdd    vdd sg13_lv_pmos w=2u l=0.13u
-xsr_on1 out    set_n sr_o   vss sg13_lv_nmos w=2u l=0.13u
-xsr_on2 sr_o   out_n vss    vss sg13_lv_nmos w=2u l=0.13u
+xsr_op1   out     set_n   vdd     vdd  sg13_lv_pmos w=2u    l=0.13u
+xsr_op2   out     out_n   vdd     vdd  sg13_lv_pmos w=2u    l=0.13u
+xsr_on1   out     set_n   sr_o    vss  sg13_lv_nmos w=2u    l=0.13u
+xsr_on2   sr_o    out_n   vss     vss  sg13_lv_nmos w=2u    l=0.13u
 
 * out_n = nand(rst_n, out, cal_en), so power-down forces out low
-xsr_bp1 out_n  rst_n  vdd   vdd sg13_lv_pmos w=1u l=0.13u
-xsr_bp2 out_n  out    vdd   vdd sg13_lv_pmos w=1u l=0.13u
-xsr_bp3 out_n  cal_en vdd   vdd sg13_lv_pmos w=1u l=0.13u
-xsr_bn1 out_n  rst_n  sr_b1 vss sg13_lv_nmos w=1.5u l=0.13u
-xsr_bn2 sr_b1  out    sr_b2 vss sg13_lv_nmos w=1.5u l=0.13u
-xsr_bn3 sr_b2  cal_en vss   vss sg13_lv_nmos w=1.5u l=0.13u
+xsr_bp1   out_n   rst_n   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xsr_bp2   out_n   out     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xsr_bp3   out_n   cal_en  vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xsr_bn1   out_n   rst_n   sr_b1   vss  sg13_lv_nmos w=1.5u  l=0.13u
+xsr_bn2   sr_b1   out     sr_b2   vss  sg13_lv_nmos w=1.5u  l=0.13u
+xsr_bn3   sr_b2   cal_en  vss     vss  sg13_lv_nmos w=1.5u  l=0.13u
 
-* wire loads
-xw_int_p int_p vss cparasitic c=3f
-xw_int_n int_n vss cparasitic c=3f
-xw_lat_p lat_p vss cparasitic c=3f
-xw_lat_n lat_n vss cparasitic c=3f
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+xw_di_p   di_p    vss     cparasitic c=3f
+xw_di_n   di_n    vss     cparasitic c=3f
+xw_pre_p  pre_p   vss     cparasitic c=3f
+xw_pre_n  pre_n   vss     cparasitic c=3f
+xw_lat_p  lat_p   vss     cparasitic c=3f
+xw_lat_n  lat_n   vss     cparasitic c=3f
+
+* ------------------------------------------------------------------------------
+* nMOS tail delay
+* ------------------------------------------------------------------------------
+
+xclkd_p   clk_d   clk_n   vdd     vdd  sg13_lv_pmos w=6u    l=0.13u  ng=3
+xclkd_n   clk_d   clk_n   vss     vss  sg13_lv_nmos w=3u    l=0.13u  ng=2
 
 .ends strongarm
