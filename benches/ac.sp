@@ -10,6 +10,7 @@
 * ------------------------------------------------------------------------------
 .param code=0
 vdd     vdd 0 {vdd}
+iref    vdd iref 250u
 vsrc    src 0 dc 0 ac 1
 * port 2 at the tank through a DC block, so the tank keeps its bias
 vport2  p2 0 dc 0 ac 0

@@ -25,7 +25,6 @@ TONE_PEAK = 0.02          # open circuit, -30 dBm available from 50 ohm
 TONE_LOW = 2.40e9
 TONE_HIGH = 2.48e9
 MID_CODE = 8
-MINUTES = 25
 
 TRANSIENT_VECTORS = ("v(clk)", "v(start)", "v(cal_en)", "v(code3)", "v(code2)", "v(code1)",
                      "v(code0)", "v(range)", "v(comp_out)", "v(done)")
@@ -69,8 +68,9 @@ def transient_deck(root):
 * reltol is kept, because 1e-4 made the run 2.6 times slower.
 .option method=trap
 
-* supply ramps up from zero
+* supply and bias reference ramp up from zero together
 vdd     vdd 0 pwl(0 0 20n {{vdd}})
+iref    vdd iref pwl(0 0 20n 250u)
 
 * tone generator that steps between the band edges at tone_hi
 btone   src 0 v = {TONE_PEAK}*(min(max(v(tone_hi)/{{vdd}},0),1)*sin(2*pi*{TONE_HIGH}*time)
@@ -102,6 +102,7 @@ def ac_deck(root, levels):
     return deck.preamble(root, "calibration AC sweep") + f"""
 .param code=0
 vdd     vdd 0 {{vdd}}
+iref    vdd iref 250u
 vsrc    src 0 dc 0 ac 1
 {deck.code_sources()}
 {sources}
@@ -159,13 +160,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    log = deck.run(transient_deck(root), folder, "calibration_tran", MINUTES)
+    log = deck.run(transient_deck(root), folder, "calibration_tran")
     identity_tran = measure.figures(log, identity_names())
     transient = analyse_transient(measure.read_wrdata(folder / "calibration_tran.txt", TRANSIENT_VECTORS), vdd)
 
     # amplify mode: calibration blocks off, range held as chosen
     levels = {"rgi": transient["levels"]["rgi"], "toi": 0, "tli": 0, "thi": 0, "sli": 0, "sti": 0, "cei": 0}
-    log = deck.run(ac_deck(root, levels), folder, "calibration_ac", MINUTES)
+    log = deck.run(ac_deck(root, levels), folder, "calibration_ac")
     identity_ac = measure.figures(log, identity_names())
     tilts, g244 = analyse_ac(measure.figures(log, deck.gain_sweep_names()))
 

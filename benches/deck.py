@@ -35,18 +35,19 @@ def code_sources(prefix="v"):
     ])
 
 
-def run(text, folder, name, minutes):
-    """Write and run one deck in folder; its log text, or MeasureError."""
+def run(text, folder, name):
+    """Write and run one deck in folder; its log text, or MeasureError.
+
+    No time limit is set here: the bench's own minutes in the sign-off
+    configuration bound the whole command.
+    """
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     log = Path(folder) / f"{name}.log"
     began = time.time()
-    try:
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise measure.MeasureError(f"{name} ran past {minutes} minutes") from None
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
     print(f"# {name}: ngspice exit {result.returncode} after {time.time() - began:.0f} s")
     if result.returncode != 0:
         raise measure.MeasureError(f"ngspice failed on {name}, see {log}")

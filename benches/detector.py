@@ -19,7 +19,6 @@ TONE_PEAK = 0.02
 TONE_LOW = 2.40e9
 TONE_HIGH = 2.48e9
 MID_CODE = 8
-MINUTES = 25
 VECTORS = ("v(xdut.hold_lo)", "v(xdut.hold_hi)", "v(xdut.det)", "v(comp_out)", "v(strobe)")
 
 # one measurement, as a bit of the search runs it: the levels of each cycle
@@ -85,7 +84,8 @@ def transient_deck(root, cycles):
     stop = POWER_UP + len(cycles) * CYCLE + 2e-9
     return deck.preamble(root, "detector transient") + f"""* trapezoidal steps of 7 ps at most, as the calibration transient
 .option method=trap
-vdd     vdd 0 dc {{vdd}} pwl(0 0 20n {{vdd}})
+vdd     vdd 0 pwl(0 0 20n {{vdd}})
+iref    vdd iref pwl(0 0 20n 250u)
 btone   src 0 v = {TONE_PEAK}*(min(max(v(tone_hi)/{{vdd}},0),1)*sin(2*pi*{TONE_HIGH}*time)
 +       + (1-min(max(v(tone_hi)/{{vdd}},0),1))*sin(2*pi*{TONE_LOW}*time))
 {pwl_sources(cycles)}
@@ -107,6 +107,7 @@ def ac_deck(root):
     return deck.preamble(root, "detector AC sweep") + f"""
 .param code=0
 vdd     vdd 0 {{vdd}}
+iref    vdd iref 250u
 vsrc    src 0 dc 0 ac 1
 {deck.code_sources()}
 {sources}
@@ -143,13 +144,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    log = deck.run(ac_deck(root), folder, "detector_ac", MINUTES)
+    log = deck.run(ac_deck(root), folder, "detector_ac")
     values = measure.figures(log, deck.gain_sweep_names())
     tilts = measure.tilt_db(*(np.array([values[f"{edge}_{code}"] for code in range(16)]) for edge in ("glow", "ghigh")))
     below = balance(tilts)
 
     cycles, strobes = schedule(below)
-    deck.run(transient_deck(root, cycles), folder, "detector_tran", MINUTES)
+    deck.run(transient_deck(root, cycles), folder, "detector_tran")
     data = measure.read_wrdata(folder / "detector_tran.txt", VECTORS)
     held, ripple = differences(data, strobes)
 

@@ -2,10 +2,8 @@
 * fixture.sp  Board, bias reference and IP shared by every bench
 * ==============================================================================
 * A bench that includes this drives src (the 50 ohm source's far end), vdd,
-* and the logic inputs c3i c2i c1i c0i rgi toi tli thi sli sti cei.
-
-* bias reference, 4 mA / 16 into the mirror
-iref    vdd iref 250u
+* the bias reference iref (250 uA, 4 mA / 16 into the mirror), and the logic
+* inputs c3i c2i c1i c0i rgi toi tli thi sli sti cei.
 
 * 50 ohm source at 290 K, external Lg and Ls
 rs      src in 50 temp=16.85

@@ -12,6 +12,7 @@
 * amp is each tone's open-circuit peak; 11.25 mV is -35 dBm available
 .param amp=11.25m
 vdd     vdd 0 {vdd}
+iref    vdd iref 250u
 vtone1  src mid dc 0 sin(0 {amp} 2.43e9)
 vtone2  mid 0 dc 0 sin(0 {amp} 2.45e9)
 

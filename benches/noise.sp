@@ -11,6 +11,7 @@
 * ------------------------------------------------------------------------------
 .param code=0
 vdd     vdd 0 {vdd}
+iref    vdd iref 250u
 vsrc    src 0 dc 0 ac 1
 
 vc3     c3i 0 {vdd*floor(code/8)}

@@ -10,6 +10,7 @@
 * Supply, code and a -30 dBm tone at 2.44 GHz
 * ------------------------------------------------------------------------------
 vdd     vdd 0 {vdd}
+iref    vdd iref 250u
 * 20 mV peak open circuit is -30 dBm available from 50 ohm
 vsrc    src 0 dc 0 sin(0 20m 2.44e9)
 

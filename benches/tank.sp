@@ -10,6 +10,7 @@
 * ------------------------------------------------------------------------------
 .param code=0 enable=0
 vdd     vdd 0 {vdd}
+iref    vdd iref 250u
 vsrc    src 0 dc 0 ac 0
 itank   0 tank dc 0 ac 1
 * a second coil alone gives the coil's admittance at this temperature, which
