@@ -118,3 +118,142 @@ Cause
 Fix
    Not fixed yet. The two holds need to open under the same conditions, for
    example with track_hi rising half a cycle after track_lo falls.
+
+4 Detector
+==========
+
+4.1 A bare square-law device cannot reach the step
+--------------------------------------------------
+Symptom
+   A detector nMOS loaded by rppd gave 3 to 7 uA of detected current at
+   ss_hot (6.4 uA for 10 um at 80 mV of gate swing), only 30 to 70 mV of
+   signal into 10 kohm against about 0.5 V needed.
+Cause
+   Within 30 fF of tank loading and 10 kohm of output resistance the
+   device's conversion is too small, and its quiescent current uses the
+   headroom.
+Fix
+   A replica takes off most of the quiescent current, and mirrors with RC
+   gate filters carry the detected current to an rppd load with a gain of
+   10 (3.5 in the lower gain).
+
+4.2 First detector clipped at ff_cold and rippled
+-------------------------------------------------
+Symptom
+   The sub-threshold first detector clipped in both ranges at ff_cold, had
+   0.6 to 1.5 mV of ripple and dipped to 0.06 V when cal_en rose.
+Cause
+   A sub-threshold law steepens as it cools, so the spread over corners
+   exceeded its load ratio of 1.9.
+Fix
+   The second detector runs its device in strong inversion near 40 uA, uses
+   a gain ratio of 2.86, and parks its mirror gate at vdd while powered
+   down.
+
+4.3 Threshold from a replica ranked the corners wrongly
+-------------------------------------------------------
+Symptom
+   A threshold that tracks the detector's quiescent current sent typical and
+   ss_cold to the wrong ranges in a hand estimate.
+Cause
+   The quiescent current and the detected signal move in different ways
+   over the corners.
+Fix
+   The threshold is 0.35 vdd from an rppd divider, switched off with cal_en.
+
+4.4 Slow recovery through off switches at cold
+----------------------------------------------
+Symptom
+   The detector output took 84 to 93 ns to settle after cal_en rose at ss.
+Cause
+   nMOS switches passing about 0.6 V at 1.08 V were nearly off, so the
+   bias recovered through 1.5 Mohm.
+Fix
+   A transmission gate in front of the mirror gate, the bias helper
+   switched at its diode's source, and a 5 kohm gate resistor.
+
+5 Track-and-hold and comparator
+===============================
+
+5.1 No decision at the top of the input range
+---------------------------------------------
+Symptom
+   The first comparator, a pMOS-input StrongARM, never decided with its
+   inputs at vdd - 0.3 V, at any corner.
+Cause
+   The pair had 0.3 V of gate drive against a threshold of 0.40 to 0.50 V,
+   and the tail's kick at strobe pushed both holds up by 130 to 250 mV.
+Fix
+   A complementary-input StrongARM: an nMOS pair with pull-downs driven by a
+   pMOS pair, both tails parked during reset. It decides from 0.2 V to
+   vdd - 0.25 V at every corner, in 2.7 ns at worst (ss_hot).
+
+5.2 Large hold step
+-------------------
+Symptom
+   The hold stepped by 7 to 13 mV when it opened.
+Cause
+   The nMOS dummy turned on before the switch turned off, so its charge came
+   from the source rather than from the hold.
+Fix
+   The dummy is driven one inverter after the switch gate. The step is now
+   3.3 to 5.0 mV.
+
+5.3 Transmission gate cut off at cold
+-------------------------------------
+Symptom
+   The hold did not reach a mid-rail input in 40 ns at ss_cold.
+Cause
+   Both devices of a 2 um over 4 um gate cut off near 0.5 to 0.6 V at 1.08 V
+   and -40 C.
+Fix
+   Switch pMOS wells tied to the input, wider switches, and one track
+   switch for each input in place of a series select switch.
+
+5.4 Comparator offset from the latch
+------------------------------------
+Symptom
+   Offset sigma of 2.0 mV over eight seeds, 3.6 mV at 0.95 V of input.
+Cause
+   Small cross-coupled nMOS weigh as much as an input instance when the
+   pair has high overdrive.
+Fix
+   Cross-coupled nMOS of four 6 um by 1 um instances; 1.18 mV over eight
+   seeds at 0.55 V. At 0.2 V and 0.95 V it is still about 2.1 mV rms on four
+   seeds.
+
+5.5 Hysteresis and a glitch at the SR latch
+-------------------------------------------
+Symptom
+   4 to 10 mV of hysteresis, then a 0.3 ns glitch on comp_out at every low
+   decision.
+Cause
+   The NAND gates loaded the latch nodes directly, and both latch nodes dip
+   to about 0.5 V before they separate.
+Fix
+   Two inverters on each side, the first switching near 0.3 V.
+
+6 Search logic
+==============
+
+6.1 Co-simulation stalled with default bridge delays
+----------------------------------------------------
+Symptom
+   The co-simulation stopped at 492 ns with a timestep too small at
+   vdd#branch, and outputs moved 2 ns after each clock edge.
+Cause
+   adc_bridge and d_cosim delays default to 1 ns. The mechanism of the stall
+   was not analysed beyond that.
+Fix
+   Bridge delays of 10 ps and a d_cosim delay of 100 ps.
+
+6.2 Reset not seen before the first clock
+-----------------------------------------
+Symptom
+   The code read 0 before the first clock edge with rst_n low from t = 0.
+Cause
+   Icarus sees no falling edge on rst_n at t = 0, so the asynchronous reset
+   acts only from the first clock edge.
+Fix
+   The calibration bench runs the clock during reset, so the reset state is
+   set before start.

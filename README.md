@@ -20,7 +20,27 @@ Both band edges pass through the same amplifier, detector and holds, so detector
 
 The table below gives each locked row at the typical corner, from the schematic with estimated wire loads. Each figure names the `signoff` run that made it. No layout exists yet, so no figure here is from an extracted netlist, and no model figure exists yet. The rows at the other corners, in mismatch and with the coil moved are in build/signoff/balsa/spec/table.md after a run, and every row not met is listed in signoff/pending.
 
-RESULTS_TABLE
+Each figure below comes from `signoff sim signoff/balsa.toml BENCH --corner tt` on the schematic netlists of this revision (cells/*.sp with estimated wire loads, the kit's typical models, 1.2 V, 27 C).
+
+| Row | Limit | Typical | Bench |
+|---|---|---|---|
+| gain | at least 15 dB | 22.6 dB at code 6 | calibration |
+| nf | at most 4.5 dB | 2.03 dB (M1 gate resistance 2.91 ohm) | noise |
+| s11 | at most -8 dB | -19.1 dB | ac |
+| stability | K above 1 | 10.6 | ac |
+| power | at most 10 mW | 6.00 mW | power |
+| tune_range | at least 12 % | 14.4 % (loaded Q 4.4, tank move with cal_en 0.028 LSB) | tank |
+| function_tt, cal_code | at most 1 LSB | 1 LSB (code 6, least-tilt code 7) | calibration |
+| search_cycles | at most 32 | 30 | calibration |
+| cal_tilt | at most 0.6 dB | 0.13 dB | calibration |
+| cal_code_coil | at most 1 LSB | 1 LSB at coil 0.92 (code 10, least tilt 11) and at 1.08 (code 2, least tilt 3) | calibration |
+| cal_tilt_coil | at most 0.6 dB | 0.22 dB | calibration |
+| mid_tilt (printed) | none | +0.28 dB at code 8 | calibration |
+| detector_step | at least 15 mV | 39.5 mV in the higher gain, chosen at typical (11.6 mV in the lower gain) | detector |
+| iip3 (stretch) | at least -12 dBm | +0.5 dBm at -40 dBm a tone | iip3 |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic |
+
+The calibration bench's transient (670 ns with cal_sar co-simulated, trapezoidal steps of 7 ps at most) took 986 s at the typical corner, with three other runs sharing the machine, and its 16-code AC sweep 23 s.
 
 ## 2 Ports
 
@@ -62,3 +82,7 @@ The project needs these tools, which its machine provides: ngspice 45 with its X
 | signoff/ | balsa.toml, the locked balsa.limits.toml, pending |
 | tests/ | pytest tests of the benches' own measurement code, and their cases |
 | doc/ | design review and failure notes |
+
+## 5 Departures from the plan
+
+The detector could not reach 15 mV a step as a bare square-law device on an rppd load within the allowed tank loading and output resistance. Its detected current is taken through a replica subtraction and filtered mirrors to the rppd load, and the range input switches the mirror gain (10 or 3.5) rather than the load. The threshold is an rppd divider at 0.35 vdd rather than a replica, because a replica threshold ranked the corners the wrong way. The comparator has complementary input pairs, so that it decides over the detector's whole output range. These are recorded in doc/failures.rst.
