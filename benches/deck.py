@@ -43,15 +43,16 @@ def run(text, folder, name):
     """
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
-    log = Path(folder) / f"{name}.log"
+    log, errors = Path(folder) / f"{name}.log", Path(folder) / f"{name}.err"
     began = time.time()
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
+    # stderr goes to a file of its own, because ngspice's notes on it would
+    # otherwise land in the middle of echoed figure lines
+    with open(log, "w") as output, open(errors, "w") as error_output:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=error_output)
     print(f"# {name}: ngspice exit {result.returncode} after {time.time() - began:.0f} s")
     if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed on {name}, see {log}")
-    return log.read_text(errors="replace")
+        raise measure.MeasureError(f"ngspice failed on {name}, see {log} and {errors}")
+    return log.read_text(errors="replace") + "\n" + errors.read_text(errors="replace")
 
 
 def gain_sweep_control(low, high):
