@@ -88,6 +88,33 @@ Fix
    The calibration and detector transients use trapezoidal integration with
    5 ps steps at most.
 
+2.4 Figures cut by ngspice's notes
+----------------------------------
+Symptom
+   Three corner runs and three mismatch samples of the calibration bench
+   failed with a figure not printed, such as ghigh_7.
+Cause
+   ngspice writes its notes on stderr, which shared the log with the echoed
+   figures, so a note such as the start of gmin stepping landed in the
+   middle of a figure's line.
+Fix
+   The command benches write stderr to a file of their own and read the
+   figures from stdout, still failing on any error in either.
+
+2.5 Spurious operating point in the 16-code sweep at ff_cold
+------------------------------------------------------------
+Symptom
+   At ff_cold the sweep read +0.08 dB of tilt at code 7 between -0.91 dB at
+   code 6 and -0.69 dB at code 8, so the least-tilt code came out as 7 and
+   the code error as 4 LSB.
+Cause
+   The operating point of code 7 needed gmin stepping in that sweep. A
+   fresh sweep of codes 6 to 8 gave -0.82 dB at code 7. The node that
+   settled differently was not found; an explicit op at code 7 gave the
+   same bias on the probed nodes in both orders.
+Fix
+   Not fixed yet, listed in signoff/pending.
+
 3 Calibration chain
 ===================
 
