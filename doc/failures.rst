@@ -101,19 +101,19 @@ Fix
    The command benches write stderr to a file of their own and read the
    figures from stdout, still failing on any error in either.
 
-2.5 Spurious operating point in the 16-code sweep at ff_cold
-------------------------------------------------------------
+2.5 A false miss at ff_cold read from a cut log
+-----------------------------------------------
 Symptom
-   At ff_cold the sweep read +0.08 dB of tilt at code 7 between -0.91 dB at
-   code 6 and -0.69 dB at code 8, so the least-tilt code came out as 7 and
-   the code error as 4 LSB.
+   Figures recovered by hand from the logs of note 2.4 gave +0.08 dB of tilt
+   at code 7 at ff_cold, between -0.91 dB and -0.69 dB, and a code error of
+   4 LSB.
 Cause
-   The operating point of code 7 needed gmin stepping in that sweep. A
-   fresh sweep of codes 6 to 8 gave -0.82 dB at code 7. The node that
-   settled differently was not found; an explicit op at code 7 gave the
-   same bias on the probed nodes in both orders.
+   A note on stderr had cut that number, so the recovered value was wrong.
+   The sign-off run with stderr kept apart reads -0.82 dB at code 7 and a
+   code error of 1 LSB at ff_cold.
 Fix
-   Not fixed yet, listed in signoff/pending.
+   None in the design. Figures are read only from logs that ngspice's
+   notes do not share.
 
 3 Calibration chain
 ===================

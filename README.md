@@ -40,7 +40,9 @@ Each figure below comes from `signoff sim signoff/balsa.toml BENCH --corner tt` 
 | iip3 (stretch) | at least -12 dBm | +0.5 dBm at -40 dBm a tone | iip3 |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic |
 
-The calibration bench's transient (670 ns with cal_sar co-simulated, trapezoidal steps of 7 ps at most) took 986 s at the typical corner, with three other runs sharing the machine, and its 16-code AC sweep 23 s.
+Over the four corners, the eight fixed-seed mismatch samples at typical and the two coil cases, the whole `signoff run signoff/balsa.toml` of this revision (schematic) gave these worst figures: gain 21.0 dB (ss_hot), NF 2.39 dB (ss_hot), S11 -16.3 dB (ss_cold), K 9.9 (ff_cold), tune range 13.95 % (ff_cold), code error 1 LSB everywhere, tilt at the chosen code 0.41 dB (ss_cold) and 0.144 dB in mismatch, and a detector step of 39.5 mV (tt). The rows of the model and the flow are not measured, because those parts are not built yet.
+
+The calibration bench's transient (670 ns with cal_sar co-simulated, trapezoidal steps of 7 ps at most) took 986 s at the typical corner, with three other runs sharing the machine, and its 16-code AC sweep 23 s. The whole sign-off run took 47.7 minutes on 8 cores, with the detector bench at 7 ps steps; its steps are now 10 ps, to bring the run under 45 minutes.
 
 ## 2 Ports
 
