@@ -25,14 +25,15 @@ r1 tank vss 2k noisy=0
 * The logic's outputs reach the analog blocks through kit buffers, so the
 * edges are real. Every bench that drives the IP uses this one subcircuit,
 * in the same place, so that a mismatch draw lands on the same devices.
-.subckt logic_buffers code3_in code2_in code1_in code0_in range_in tone_hi_in
-+ track_lo_in track_hi_in select_in strobe_in cal_en_in
-+ code3 code2 code1 code0 range tone_hi track_lo track_hi select strobe cal_en
+.subckt logic_buffers code3_in code2_in code1_in code0_in half_step_in range_in
++ tone_hi_in track_lo_in track_hi_in select_in strobe_in cal_en_in
++ code3 code2 code1 code0 half_step range tone_hi track_lo track_hi select strobe cal_en
 + vdd vss
 xbcode3    code3    code3_in    vdd vss sg13g2_buf_2
 xbcode2    code2    code2_in    vdd vss sg13g2_buf_2
 xbcode1    code1    code1_in    vdd vss sg13g2_buf_2
 xbcode0    code0    code0_in    vdd vss sg13g2_buf_2
+xbhalf     half_step half_step_in vdd vss sg13g2_buf_2
 xbrange    range    range_in    vdd vss sg13g2_buf_2
 xbtone     tone_hi  tone_hi_in  vdd vss sg13g2_buf_2
 xbtracklo  track_lo track_lo_in vdd vss sg13g2_buf_2

@@ -10,7 +10,7 @@ from pathlib import Path
 import measure
 
 # the raw logic inputs of benches/fixture.sp, in the order of logic_buffers
-LOGIC_INPUTS = ("c3i", "c2i", "c1i", "c0i", "rgi", "toi", "tli", "thi", "sli", "sti", "cei")
+LOGIC_INPUTS = ("c3i", "c2i", "c1i", "c0i", "hsi", "rgi", "toi", "tli", "thi", "sli", "sti", "cei")
 
 
 def preamble(root, title):

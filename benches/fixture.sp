@@ -2,8 +2,8 @@
 * fixture.sp  Board, bias reference and IP shared by every bench
 * ==============================================================================
 * A bench that includes this drives src (the 50 ohm source's far end), vdd,
-* the bias reference iref (250 uA, 4 mA / 16 into the mirror), and the logic
-* inputs c3i c2i c1i c0i rgi toi tli thi sli sti cei.
+* the bias reference iref (250 uA, 4 mA / 16 into the mirror), the start-up
+* input wki and the logic inputs c3i c2i c1i c0i hsi rgi toi tli thi sli sti cei.
 
 * 50 ohm source at 290 K, external Lg and Ls
 rs      src in 50 temp=16.85
@@ -11,9 +11,10 @@ xlg     in rf_in bond_coil l=9.3n
 xls     rf_s 0 bond_coil l=0.55n
 
 * logic outputs through kit buffers, then the IP and the mixer input
-xlogic  c3i c2i c1i c0i rgi toi tli thi sli sti cei
-+       code3 code2 code1 code0 range tone_hi track_lo track_hi select strobe cal_en
+xlogic  c3i c2i c1i c0i hsi rgi toi tli thi sli sti cei
++       code3 code2 code1 code0 half_step range tone_hi track_lo track_hi select strobe cal_en
 +       vdd 0 logic_buffers
-xdut    rf_in rf_s tank iref code3 code2 code1 code0 cal_en range
+xbwake  wake wki vdd 0 sg13g2_buf_2
+xdut    rf_in rf_s tank iref wake code3 code2 code1 code0 half_step cal_en range
 +       track_lo track_hi select strobe comp_out vdd 0 balsa
 xmix    tank 0 mixer_load

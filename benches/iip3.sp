@@ -20,6 +20,8 @@ vc3     c3i 0 {vdd}
 vc2     c2i 0 0
 vc1     c1i 0 0
 vc0     c0i 0 0
+vhs     hsi 0 {vdd}
+vwk     wki 0 0
 vrg     rgi 0 0
 vto     toi 0 0
 vtl     tli 0 0

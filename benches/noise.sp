@@ -18,6 +18,8 @@ vc3     c3i 0 {vdd*floor(code/8)}
 vc2     c2i 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc1     c1i 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc0     c0i 0 {vdd*(code-2*floor(code/2))}
+vhs     hsi 0 {vdd}
+vwk     wki 0 0
 vrg     rgi 0 0
 vto     toi 0 0
 vtl     tli 0 0

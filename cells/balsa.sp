@@ -16,12 +16,12 @@ r1 mid b {6.2832*2.44e9*2n*coil/8} tc1=3.9e-3
 * ------------------------------------------------------------------------------
 * Top level
 * ------------------------------------------------------------------------------
-.subckt balsa rf_in rf_s tank iref code3 code2 code1 code0 cal_en range
+.subckt balsa rf_in rf_s tank iref wake code3 code2 code1 code0 half_step cal_en range
 + track_lo track_hi select strobe comp_out vdd vss
 
 * amplifier and tank
-xcore   rf_in rf_s tank iref vdd vss lna_core
-xbank   tank code3 code2 code1 code0 vdd vss tune_bank
+xcore   rf_in rf_s tank iref wake vdd vss lna_core
+xbank   tank code3 code2 code1 code0 half_step vdd vss tune_bank
 xcoil   vdd tank tank_coil
 
 * tilt measurement

@@ -2,7 +2,7 @@
 * lna_core.sp  Inductively degenerated cascode LNA core
 * ==============================================================================
 
-.subckt lna_core rf_in rf_s tank iref vdd vss
+.subckt lna_core rf_in rf_s tank iref wake vdd vss
 
 * ------------------------------------------------------------------------------
 * Input DC block and gate feed
@@ -11,6 +11,17 @@
 xcblock rf_in gate cap_cmim w=45u l=45u
 * 10 kohm keeps the feed's noise current far below the 50 ohm source's
 xrfeed  iref gate vss rppd w=0.5u l=18u
+
+* ------------------------------------------------------------------------------
+* Start-up bypass of the gate feed
+* ------------------------------------------------------------------------------
+* The feed and the DC block take 35 ns a time constant, so while wake is high
+* a transmission gate ties the gate to the mirror. The pMOS carries it at
+* 1.08 V and cold, where the nMOS is barely on at a gate near 0.6 V.
+xwkp    wake_b wake vdd vdd sg13_lv_pmos w=2u l=0.13u
+xwkn    wake_b wake vss vss sg13_lv_nmos w=1u l=0.13u
+xbypn   iref wake gate vss sg13_lv_nmos w=10u l=0.13u ng=2
+xbypp   iref wake_b gate vdd sg13_lv_pmos w=60u l=0.13u ng=12
 
 * ------------------------------------------------------------------------------
 * Bias mirror, 1:16 with M1
@@ -67,14 +78,16 @@ xcdec   vdd vss cap_cmim w=30u l=30u
 * ------------------------------------------------------------------------------
 * Tank damping
 * ------------------------------------------------------------------------------
-* 580 ohm sets the loaded Q near 4.5 at 27 C; the coil still carries about
-* half of the loss, so Q moves from about 5 cold to 4 hot
-xrdamp  vdd tank vss rppd w=2u l=4.2u
+* 580 ohm sets the loaded Q near 4.5 at 27 C. The coil carries about half of
+* the loss and its resistance rises 3.9e-3 per K, so the damping is rsil,
+* whose +3.1e-3 per K takes its share down as the coil's goes up.
+xrdamp  vdd tank vss rsil w=1u l=83u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 xwgate  gate vss cparasitic c=25f
+xwwake  wake vss cparasitic c=5f
 xwdrain drain1 vss cparasitic c=15f
 xwsrc   rf_s vss cparasitic c=20f
 
