@@ -4,10 +4,11 @@
 
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT  := build/gds/lna_core.gds build/gds/tune_bank.gds
 
-.PHONY: all rtl test pytest signoff clean
+.PHONY: all rtl layout plots test pytest kit_rules signoff crossings clean
 
-all: rtl
+all: rtl layout
 
 # ------------------------------------------------------------------------------
 # Icarus image of the search logic, loaded by d_cosim
@@ -19,17 +20,43 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv
 	iverilog -g2012 -o $@ $<
 
 # ------------------------------------------------------------------------------
+# Drawn cells
+# ------------------------------------------------------------------------------
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/build.sh layout/balsa_cells.tcl
+	sh layout/build.sh
+
+# datasheet views, committed
+plots: layout
+	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/lna_core.png build/gds/tune_bank.gds doc/tune_bank.png
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest signoff
+test: pytest kit_rules signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
+
+kit_rules: layout
+	$(PYTHON) layout/kit_rules.py $(LAYOUT)
 
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+CROSSINGS := slow_cold,fast_hot_low,ss_passive_fast,ff_passive_slow
+
+crossings: all
+	mkdir -p build
+	signoff sim benches/crossings.toml strongarm track_hold env_detector tank ac power \
+	    --corner $(CROSSINGS) -j 2 --out build/crossings > build/crossings.log 2>&1; \
+	status=$$?; cat build/crossings.log build/crossings/spec/table.md; exit $$status
 
 clean:
 	rm -rf build

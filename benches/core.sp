@@ -1,26 +1,17 @@
 * ==============================================================================
 * core.sp  Input reflection of the drawn LNA core alone
 * ==============================================================================
-.include benches/board.sp
-.include cells/balsa.sp
+.include benches/block_board.sp
+.include cells/tune_bank.sp
 
 * ------------------------------------------------------------------------------
-* Board, core and tank
+* Core and bank
 * ------------------------------------------------------------------------------
-* crest stands in for the bank at mid code, the detector and the wiring: with
-* the core's own drain capacitance it centres the 2 nH tank near 2.44 GHz.
-.param c_rest=1.78p
-vdd     vdd 0 {vdd}
-iref    vdd iref 250u
-vwake   wake 0 0
+* The bank sits at mid code 8 with the half-step unit in, as while
+* amplifying.
 vsrc    src 0 dc 0 ac 1
-rs      src in 50
-xlg     in rf_in bond_coil l=9.3n
-xls     rf_s 0 bond_coil l=0.55n
-xdut    rf_in rf_s tank iref wake vdd 0 lna_core
-xcoil   vdd tank tank_coil
-crest   tank 0 {c_rest}
-xmix    tank 0 mixer_load
+xdut    rf_in rf_s tank iref 0 vdd 0 lna_core
+xbank   tank vdd 0 0 0 vdd vdd 0 tune_bank
 
 * ------------------------------------------------------------------------------
 * Worst reflection in the band

@@ -49,21 +49,13 @@ while code < 16
   let code = $code_now + 1
 end
 
-* gate resistance of M1 from the operating point, 16 units in parallel
+* M1's gate resistance from the netlist simulated here, extracted or not:
+* every finger's model rg at the operating point, with the gate net's own
+* resistors where the extraction gives them
 op
-let conductance = 0
-let unit = 0
-while unit < 16
-  if unit < 10
-    let conductance = conductance + 1/@n.xdut.xcore.xm1_0{$&unit}.nsg13_lv_nmos[rg]
-  else
-    let conductance = conductance + 1/@n.xdut.xcore.xm1_{$&unit}.nsg13_lv_nmos[rg]
-  end
-  let unit = unit + 1
-end
-let rg_m1 = 1/conductance
+show n : rg > m1_rg.txt
+shell python3 $ROOT/layout/gate_ohm.py cells.spice m1_rg.txt || echo "Error: gate_ohm.py found no M1 gate resistance"
 echo "nf_db = $nf_worst"
 echo "nf_code = $nf_code"
-echo "rg_m1_ohm = $&rg_m1"
 .endc
 .end

@@ -10,7 +10,7 @@
 * Power-up, wake pulse, code and a -30 dBm tone at 2.44 GHz
 * ------------------------------------------------------------------------------
 * Supply and reference are valid at 20 ns. wake is high until 40 ns, as the
-* datasheet asks, and start may come from 80 ns.
+* datasheet asks, and start may be sampled from 70 ns.
 .param code=15
 vdd     vdd 0 pwl(0 0 20n {vdd})
 iref    vdd iref pwl(0 0 20n 250u)
@@ -50,20 +50,22 @@ foreach code_now 0 8 15
     set power_code = $code_now
   end
 
-  * wake-up: the last 2 ns window after the supply is valid whose mean core
-  * current lies more than 1% from the settled mean
+  * wake-up: the last window after the supply is valid whose mean core
+  * current lies more than 1% from the settled mean. A window holds exactly
+  * five tone periods, so the coil's RF current averages out.
   if $code_now = 15
     let icore = l.xdut.xcoil.l1#branch
     meas tran settled avg icore from=200n to=250n
     let wake_ns = 0
+    let period5 = 5/2.44e9
     let window = 20n
-    while window < 198n
-      let window_end = window + 2n
+    while window < 196n
+      let window_end = window + period5
       meas tran window_mean avg icore from=$&window to=$&window_end
       if abs(window_mean - settled) > 0.01*abs(settled)
-        let wake_ns = (window + 2n - 20n)*1e9
+        let wake_ns = (window_end - 20n)*1e9
       end
-      let window = window + 2n
+      let window = window_end
     end
     echo "wake_ns = $&wake_ns"
   end

@@ -56,7 +56,6 @@ xload  comp_load comp_out vdd 0 sg13g2_buf_2
 .control
 * Loop state is kept in shell variables because each run opens a new plot.
 set valid = 1
-set decided = 1
 op
 let half_v = v(vdd)/2
 let mid_v = (v(vdd) - 0.1)/2
@@ -66,66 +65,69 @@ set cm_mid = "$&mid_v"
 set cm_top = "$&top_v"
 
 * ------------------------------------------------------------------------------
-* Offset by bisection at mid-range common mode
+* Offset, decision and kickback at three common modes
 * ------------------------------------------------------------------------------
 * The flip is placed between the held differences, not the source ones, so the
-* hold-step difference of the two instances stays out of the offset.
+* hold-step difference of the two instances stays out of the offset. A search
+* that never sees both outcomes in its window is invalid.
 
-alterparam vcm = $cm_mid
-alterparam vpre = -20m
-set low = -8m
-set high = 8m
-set held_low = -8m
-set held_high = 8m
-set k = 0
-while $k < 10
-  let trial_v = ($low + $high)/2
-  set trial = "$&trial_v"
-  alterparam vdiff = $trial
-  reset
-  tran 20p 112n 0 100p
-  let out_end = 1e9
-  let hi_0 = 1e9
-  let lo_0 = 1e9
-  meas tran out_end find v(comp_out) at=109.5n
-  meas tran hi_0 find v(hold_hi) at=89.9n
-  meas tran lo_0 find v(hold_lo) at=89.9n
-  if out_end > 1e8 | hi_0 > 1e8 | lo_0 > 1e8
-    set valid = 0
-  end
-  let held_v = hi_0 - lo_0
-  if out_end > $half
-    set high = $trial
-    set held_high = "$&held_v"
-  else
-    set low = $trial
-    set held_low = "$&held_v"
-  end
-  let k_v = $k + 1
-  set k = "$&k_v"
-end
-let offset_v = ($held_low + $held_high)/2*1e3
-let flip_v = ($low + $high)/2
-set offset = "$&offset_v"
-set source_flip = "$&flip_v"
-
-* ------------------------------------------------------------------------------
-* Decision and kickback for 1 mV beyond the flip, three common modes
-* ------------------------------------------------------------------------------
-
+set decided = 1
 set decision_worst = 0
 set kick_worst = 0
 set kick_mean_worst = 0
 set index = 1
-set decision_low = -1
-set decision_mid = -1
-set decision_high = -1
 foreach cm 0.2 $cm_mid $cm_top
   alterparam vcm = $cm
+  alterparam vpre = -20m
+  set low = -8m
+  set high = 8m
+  set held_low = 0
+  set held_high = 0
+  set seen_low = 0
+  set seen_high = 0
+  set k = 0
+  while $k < 9
+    let trial_v = ($low + $high)/2
+    set trial = "$&trial_v"
+    alterparam vdiff = $trial
+    reset
+    tran 20p 112n 0 100p
+    let out_end = 1e9
+    let hi_0 = 1e9
+    let lo_0 = 1e9
+    meas tran out_end find v(comp_out) at=109.5n
+    meas tran hi_0 find v(hold_hi) at=89.9n
+    meas tran lo_0 find v(hold_lo) at=89.9n
+    if out_end > 1e8 | hi_0 > 1e8 | lo_0 > 1e8
+      set valid = 0
+    end
+    let held_v = hi_0 - lo_0
+    if out_end > $half
+      set high = $trial
+      set held_high = "$&held_v"
+      set seen_high = 1
+    else
+      set low = $trial
+      set held_low = "$&held_v"
+      set seen_low = 1
+    end
+    let k_v = $k + 1
+    set k = "$&k_v"
+  end
+  if $seen_low = 0 | $seen_high = 0
+    set valid = 0
+    echo "common mode $cm V: offset outside the 8 mV search window"
+  end
+  let offset_v = ($held_low + $held_high)/2*1e3
+  let flip_v = ($low + $high)/2
+  set offset_cm = "$&offset_v"
+  set flip_cm = "$&flip_v"
+  echo "common mode $cm V: offset $offset_cm mV"
+
   set decision_cm = 0
   set decided_cm = 1
   foreach sign 1 -1
-    let trial_v = $source_flip + $sign*1m
+    let trial_v = $flip_cm + $sign*1m
     let pre_v = -$sign*20m
     set trial = "$&trial_v"
     set pre = "$&pre_v"
@@ -176,16 +178,21 @@ foreach cm 0.2 $cm_mid $cm_top
       set kick_mean_worst = "$&d_v"
     end
   end
-  if $decided_cm > 0
-    if $index = 1
-      set decision_low = $decision_cm
-    end
-    if $index = 2
-      set decision_mid = $decision_cm
-    end
-    if $index = 3
-      set decision_high = $decision_cm
-    end
+  if $decided_cm = 0
+    set decision_cm = -1
+  end
+
+  if $index = 1
+    set offset_low = $offset_cm
+    set decision_low = $decision_cm
+  end
+  if $index = 2
+    set offset_mid = $offset_cm
+    set decision_mid = $decision_cm
+  end
+  if $index = 3
+    set offset_high = $offset_cm
+    set decision_high = $decision_cm
   end
   let index_v = $index + 1
   set index = "$&index_v"
@@ -196,7 +203,9 @@ end
 * ------------------------------------------------------------------------------
 
 if $valid > 0
-  echo "offset_mv = $offset"
+  echo "offset_low_mv = $offset_low"
+  echo "offset_mid_mv = $offset_mid"
+  echo "offset_high_mv = $offset_high"
   if $decided > 0
     echo "decision_ns = $decision_worst"
   else

@@ -48,26 +48,30 @@ xpm    nd     pg     vsw  vdd  sg13_lv_pmos w=6u   l=0.5u  ng=3
 xnd    nd     nd     vss  vss  sg13_lv_nmos w=2u   l=0.5u  ng=2
 * 6 kohm with about 150 fF of output mirror gates, 1 ns
 xrf2   nd     ng     vss  rppd    w=0.5u l=12u
-* 20 fingers (1:10) in the higher gain, 7 fingers (1:3.5) with range high
-xnma   det    ng     vss  vss  sg13_lv_nmos w=7u   l=0.5u  ng=7
-xnmb   db     ng     vss  vss  sg13_lv_nmos w=13u  l=0.5u  ng=13
+* 20 fingers (1:10) in the higher gain, 13 fingers (1:6.5) with range high,
+* so that both gains give 15 mV a step at ss_hot for a signal at the
+* threshold. The step ratio measured at ss_hot is 1.3, not the 1.54 of the
+* fingers.
+xnma   det    ng     vss  vss  sg13_lv_nmos w=13u  l=0.5u  ng=13
+xnmb   db     ng     vss  vss  sg13_lv_nmos w=7u   l=0.5u  ng=7
 xswb   det    range_b db  vss  sg13_lv_nmos w=4u   l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------------
-* 6 kohm with the hold capacitor gives a 3 ns output pole
-xrl    vdd    det    vss  rppd    w=1u   l=22.7u
+* 7.5 kohm with the hold capacitor gives a 3.7 ns output pole
+xrl    vdd    det    vss  rppd    w=1u   l=28.4u
 xcdet  det    vss    cap_cmim     w=8u   l=8u
 
 * ------------------------------------------------------------------------------
 * Threshold
 * ------------------------------------------------------------------------------
-* 0.35 vdd, 36 kohm in all; 8.4 kohm behind the hold capacitor settles it
-* in about 30 ns
+* 0.29 vdd, 36 kohm in all. At ss_hot this leaves det about 0.12 V above
+* the output mirror's saturation voltage for a signal at the threshold.
+* 7.5 kohm behind the hold capacitor settles it in about 30 ns.
 xpth   top3   cal_b  vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
-xrta   top3   thr    vss  rppd    w=1u   l=89u
-xrtb   thr    vss    vss  rppd    w=1u   l=48u
+xrta   top3   thr    vss  rppd    w=1u   l=97u
+xrtb   thr    vss    vss  rppd    w=1u   l=40u
 
 * ------------------------------------------------------------------------------
 * Power-down switches

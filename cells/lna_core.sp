@@ -7,8 +7,10 @@
 * ------------------------------------------------------------------------------
 * Input DC block and gate feed
 * ------------------------------------------------------------------------------
-* 45 um square is 3 pF, 22 ohm at 2.44 GHz, folded into the external Lg
-xcblock rf_in gate cap_cmim w=45u l=45u
+* 30 um square is 1.35 pF, 48 ohm at 2.44 GHz. It cancels what the drawn
+* gate wiring and the bypass switches add to Cgs, which with 3 pF put the
+* input resonance near 2.24 GHz and s11 at -8 dB.
+xcblock rf_in gate cap_cmim w=30u l=30u
 * 10 kohm keeps the feed's noise current far below the 50 ohm source's
 xrfeed  iref gate vss rppd w=0.5u l=18u
 
@@ -18,9 +20,12 @@ xrfeed  iref gate vss rppd w=0.5u l=18u
 * The feed and the DC block take 35 ns a time constant, so while wake is high
 * a transmission gate ties the gate to the mirror. The pMOS carries it at
 * 1.08 V and cold, where the nMOS is barely on at a gate near 0.6 V.
+* The nMOS is as wide as the pMOS so that their overlap and channel charge
+* cancel on the gate when wake falls. With a 10 um nMOS the gate jumped
+* 6.4 mV and the core current took 80 ns to return within 1%.
 xwkp    wake_b wake vdd vdd sg13_lv_pmos w=2u l=0.13u
 xwkn    wake_b wake vss vss sg13_lv_nmos w=1u l=0.13u
-xbypn   iref wake gate vss sg13_lv_nmos w=10u l=0.13u ng=2
+xbypn   iref wake gate vss sg13_lv_nmos w=50u l=0.13u ng=10
 xbypp   iref wake_b gate vdd sg13_lv_pmos w=60u l=0.13u ng=12
 
 * ------------------------------------------------------------------------------
@@ -82,13 +87,5 @@ xcdec   vdd vss cap_cmim w=30u l=30u
 * the loss and its resistance rises 3.9e-3 per K, so the damping is rsil,
 * whose +3.1e-3 per K takes its share down as the coil's goes up.
 xrdamp  vdd tank vss rsil w=1u l=83u
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-xwgate  gate vss cparasitic c=25f
-xwwake  wake vss cparasitic c=5f
-xwdrain drain1 vss cparasitic c=15f
-xwsrc   rf_s vss cparasitic c=20f
 
 .ends lna_core

@@ -21,18 +21,29 @@ xclkn_n   clk_n   clk     vss     vss  sg13_lv_nmos w=3u    l=0.13u  ng=2
 * ------------------------------------------------------------------------------
 * nMOS input pair
 * ------------------------------------------------------------------------------
-* Each side is four repeated instances, because the kit draws its length error
-* once an instance. 32 um2 a side for offset at the top of the input range.
+* Each side is eight repeated instances, because the kit draws its length
+* error once an instance and a 2 nm length step moves the offset as much as the
+* threshold spread does. The tail is small so that the pair stays saturated
+* while the latch regenerates; a 12 um tail collapsed di_p and di_n to 40 mV
+* and left the latch's own mismatch to decide at the top of the range.
 
-xtail_n   tail_n  clk_d   vss     vss  sg13_lv_nmos w=12u   l=0.13u  ng=6
-xinn_p1   di_p    inp     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
-xinn_p2   di_p    inp     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
-xinn_p3   di_p    inp     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
-xinn_p4   di_p    inp     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
-xinn_n1   di_n    inn     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
-xinn_n2   di_n    inn     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
-xinn_n3   di_n    inn     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
-xinn_n4   di_n    inn     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
+xtail_n   tail_n  clk_d   vss     vss  sg13_lv_nmos w=1.5u  l=0.13u
+xinn_p1   di_p    inp     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_p2   di_p    inp     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_p3   di_p    inp     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_p4   di_p    inp     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_p5   di_p    inp     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_p6   di_p    inp     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_p7   di_p    inp     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_p8   di_p    inp     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_n1   di_n    inn     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_n2   di_n    inn     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_n3   di_n    inn     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_n4   di_n    inn     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_n5   di_n    inn     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_n6   di_n    inn     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_n7   di_n    inn     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
+xinn_n8   di_n    inn     tail_n  vss  sg13_lv_nmos w=5u    l=0.8u   ng=5
 
 * ------------------------------------------------------------------------------
 * pMOS input pair and pull-downs
@@ -40,44 +51,58 @@ xinn_n4   di_n    inn     tail_n  vss  sg13_lv_nmos w=10u   l=0.8u   ng=5
 * Below about 0.45 V the nMOS pair is off. The pMOS pair then charges pre_p and
 * pre_n, and the pull-downs beside the nMOS pair discharge the opposite side,
 * so both pairs push the latch the same way and their kicks on the inputs
-* partly cancel.
+* partly cancel. Both are 1 um long, because at 0.5 um a 2 nm length error
+* gave 1.5 mV of offset at 0.2 V.
 
 xtail_p   tail_p  clk_n   vdd     vdd  sg13_lv_pmos w=12u   l=0.13u  ng=6
-xinp_p1   pre_p   inp     tail_p  vdd  sg13_lv_pmos w=10u   l=0.5u   ng=5
-xinp_p2   pre_p   inp     tail_p  vdd  sg13_lv_pmos w=10u   l=0.5u   ng=5
-xinp_n1   pre_n   inn     tail_p  vdd  sg13_lv_pmos w=10u   l=0.5u   ng=5
-xinp_n2   pre_n   inn     tail_p  vdd  sg13_lv_pmos w=10u   l=0.5u   ng=5
-xpd_p1    di_p    pre_n   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
-xpd_p2    di_p    pre_n   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
-xpd_p3    di_p    pre_n   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
-xpd_p4    di_p    pre_n   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
-xpd_n1    di_n    pre_p   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
-xpd_n2    di_n    pre_p   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
-xpd_n3    di_n    pre_p   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
-xpd_n4    di_n    pre_p   tail_n  vss  sg13_lv_nmos w=4u    l=0.5u   ng=2
+xinp_p1   pre_p   inp     tail_p  vdd  sg13_lv_pmos w=6u    l=1u     ng=3
+xinp_p2   pre_p   inp     tail_p  vdd  sg13_lv_pmos w=6u    l=1u     ng=3
+xinp_p3   pre_p   inp     tail_p  vdd  sg13_lv_pmos w=6u    l=1u     ng=3
+xinp_p4   pre_p   inp     tail_p  vdd  sg13_lv_pmos w=6u    l=1u     ng=3
+xinp_n1   pre_n   inn     tail_p  vdd  sg13_lv_pmos w=6u    l=1u     ng=3
+xinp_n2   pre_n   inn     tail_p  vdd  sg13_lv_pmos w=6u    l=1u     ng=3
+xinp_n3   pre_n   inn     tail_p  vdd  sg13_lv_pmos w=6u    l=1u     ng=3
+xinp_n4   pre_n   inn     tail_p  vdd  sg13_lv_pmos w=6u    l=1u     ng=3
+xpd_p1    di_p    pre_n   tail_n  vss  sg13_lv_nmos w=4u    l=1u     ng=2
+xpd_p2    di_p    pre_n   tail_n  vss  sg13_lv_nmos w=4u    l=1u     ng=2
+xpd_p3    di_p    pre_n   tail_n  vss  sg13_lv_nmos w=4u    l=1u     ng=2
+xpd_p4    di_p    pre_n   tail_n  vss  sg13_lv_nmos w=4u    l=1u     ng=2
+xpd_n1    di_n    pre_p   tail_n  vss  sg13_lv_nmos w=4u    l=1u     ng=2
+xpd_n2    di_n    pre_p   tail_n  vss  sg13_lv_nmos w=4u    l=1u     ng=2
+xpd_n3    di_n    pre_p   tail_n  vss  sg13_lv_nmos w=4u    l=1u     ng=2
+xpd_n4    di_n    pre_p   tail_n  vss  sg13_lv_nmos w=4u    l=1u     ng=2
 
 * ------------------------------------------------------------------------------
 * Latch core
 * ------------------------------------------------------------------------------
-* lat_p falls when inp is above inn. The nMOS pair gains little at the top of
-* the range, so the cross-coupled nMOS are large to keep their offset down.
+* lat_p falls when inp is above inn. The latch decides from a small imbalance
+* at the top of the range, so its devices are long and split into many
+* instances for the same reason as the pair.
 
-xcn_p1    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=6u    l=1u     ng=2
-xcn_p2    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=6u    l=1u     ng=2
-xcn_p3    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=6u    l=1u     ng=2
-xcn_p4    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=6u    l=1u     ng=2
-xcn_n1    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=6u    l=1u     ng=2
-xcn_n2    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=6u    l=1u     ng=2
-xcn_n3    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=6u    l=1u     ng=2
-xcn_n4    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=6u    l=1u     ng=2
-xcp_p1    lat_p   lat_n   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
-xcp_p2    lat_p   lat_n   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
-xcp_p3    lat_p   lat_n   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
-xcp_p4    lat_p   lat_n   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
-xcp_n1    lat_n   lat_p   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
-xcp_n2    lat_n   lat_p   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
-xcp_n3    lat_n   lat_p   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
-xcp_n4    lat_n   lat_p   vdd     vdd  sg13_lv_pmos w=3u    l=0.4u
+xcn_p1    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=3u    l=1u
+xcn_p2    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=3u    l=1u
+xcn_p3    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=3u    l=1u
+xcn_p4    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=3u    l=1u
+xcn_p5    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=3u    l=1u
+xcn_p6    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=3u    l=1u
+xcn_p7    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=3u    l=1u
+xcn_p8    lat_p   lat_n   di_p    vss  sg13_lv_nmos w=3u    l=1u
+xcn_n1    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=3u    l=1u
+xcn_n2    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=3u    l=1u
+xcn_n3    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=3u    l=1u
+xcn_n4    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=3u    l=1u
+xcn_n5    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=3u    l=1u
+xcn_n6    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=3u    l=1u
+xcn_n7    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=3u    l=1u
+xcn_n8    lat_n   lat_p   di_n    vss  sg13_lv_nmos w=3u    l=1u
+xcp_p1    lat_p   lat_n   vdd     vdd  sg13_lv_pmos w=4u    l=1u
+xcp_p2    lat_p   lat_n   vdd     vdd  sg13_lv_pmos w=4u    l=1u
+xcp_p3    lat_p   lat_n   vdd     vdd  sg13_lv_pmos w=4u    l=1u
+xcp_p4    lat_p   lat_n   vdd     vdd  sg13_lv_pmos w=4u    l=1u
+xcp_n1    lat_n   lat_p   vdd     vdd  sg13_lv_pmos w=4u    l=1u
+xcp_n2    lat_n   lat_p   vdd     vdd  sg13_lv_pmos w=4u    l=1u
+xcp_n3    lat_n   lat_p   vdd     vdd  sg13_lv_pmos w=4u    l=1u
+xcp_n4    lat_n   lat_p   vdd     vdd  sg13_lv_pmos w=4u    l=1u
 
 * ------------------------------------------------------------------------------
 * Reset

@@ -69,7 +69,7 @@ The first review found nine faults.
        280 um M1 gives 4.6 dB of noise figure at ss_hot.
      - high
      - M1 is 16 repeated instances, about 2.9 ohm in all.
-     - Noise bench prints rg_m1_ohm beside nf_db; rows nf, s11 and gain at
+     - Noise bench prints m1_gate_ohm beside nf_db; rows nf, s11 and gain at
        every corner.
    * - R7
      - A detector that loses 21 fF of gate capacitance when cal_en falls
@@ -115,26 +115,112 @@ All three hold for the plan.
        the bank's range on one side unseen.
      - high
      - A configuration of kind analog for each drawn block, and the
-       calibration, ac, noise and model benches simulating the extracted
-       lna_core and tune_bank, failing where those netlists are missing.
-     - Not built yet (layout), listed in signoff/pending.
+       whole-circuit benches simulating the extracted lna_core and
+       tune_bank.
+     - signoff/lna_core.toml (row s11 on core.s11_db) and
+       signoff/tune_bank.toml (row tune_range on bank.range_pct), with DRC,
+       LVS and C-only extraction. balsa.toml gives both cells their layout,
+       so the calibration, detector, ac, noise, power and tank benches run
+       on the extracted netlists. A listed layout that is missing leaves
+       its rows unmeasured, which fails the run. The model bench is not
+       built yet (listed).
    * - S2
      - Layout extraction drops rfmode and C-only extraction adds no routing
        resistance, so the extracted noise figure sees no gate resistance
        and can read 4.2 dB where 4.6 dB is true.
      - high
-     - Keep rfmode on every extracted M1 unit, add the extracted gate and
-       source routing resistance, and print M1's total gate resistance from
-       the netlist that the noise bench simulates.
-     - rg_m1_ohm is printed from the noise bench's own operating point
-       now; the extracted part is not built yet (layout).
+     - Keep the RF gate network on every extracted M1 device, count the
+       drawn gate and source routing, and print M1's total gate resistance
+       from the netlist that the noise bench simulates.
+     - The first part does not hold: signoff simulates the extracted RF
+       devices finger by finger with rfmode kept, and the noise bench
+       prints m1_gate_ohm, m1_source_ohm and m1_fingers from the netlist
+       it simulates. The routing part holds: lna_core is now extracted
+       with resistance, so the drawn gate and source routing count
+       (m1_gate_ohm 1.29 ohm and m1_source_ohm 0.85 ohm, nf 2.14 dB at tt,
+       extracted). The first layout's 35 ohm between M1's drains and M2's
+       sources was found this way and strapped.
    * - S3
      - A code step is 1.87% of C, so at loaded Q 4 to 5 the tilt moves by
        0.17 to 0.26 dB a code, and with two ranges a band of dies sits
        below 15 mV a step.
      - high
-     - Rebudget the detector on the corrected tilt, place the threshold and
-       load ratio so that both ranges give 15 mV a step for a signal at the
-       threshold at 1.08 V, or add a third load.
-     - Detector bench prints step_high_gain_mv and step_low_gain_mv at
-       every corner; open items are listed in signoff/pending.
+     - Mirror gains of 20 and 13 fingers (from 20 and 7), a 7.5 kohm load
+       and the threshold at 0.29 vdd, set from the step ratio measured at
+       ss_hot (1.3).
+     - The detector bench steps the tone by 0.5 dB until the range flips at
+       ss_hot and ss_cold and prints the lower-gain step at the first
+       flipped level (19.65 mV at ss_hot, 29.1 mV at ss_cold, schematic);
+       row detector_step at every corner.
+
+3 Findings from the first landing's runs
+========================================
+
+The runs of the first landing gave eight more findings. Figures are from
+the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The search keeps the floor of the crossing, so all fourteen runs
+       chose one code below the least-tilt code.
+     - high
+     - A half-step unit in tune_bank on its own input half_step, low from
+       start until done.
+     - Tank bench half_step_lsb (0.506 at tt) and detector_shift_lsb; the
+       calibration rows at every corner, in mismatch and with the coil
+       moved.
+   * - R11
+     - At ss_cold the search cleared a code whose tilt was -0.117 dB, a
+       reading offset of 0.55 to 1.3 steps toward lower codes.
+     - high
+     - Both holds open with nothing switching within 10 ns (half-cycle
+       schedule), 5 ps steps in the detector bench, the amplifier settled
+       before start (R17).
+     - Detector bench offset_step (-0.056 to -0.077 step at the four
+       corners), phase_shift_step (0.006 step at tt), ripple_mv read before
+       each hold opens; logic bench edge times.
+   * - R12
+     - Mismatch sample 3 chose the lower gain, which gave 11.7 mV a step.
+     - high
+     - As S3.
+     - As S3.
+   * - R13
+     - Hold symmetry and a second range comparison must still fit 32
+       cycles.
+     - medium
+     - The half-cycle schedule keeps six-cycle bits; done in cycle 29.
+     - Logic bench, every edge time of a bit; row search_cycles.
+   * - R14
+     - The intercept does not follow a slope of three.
+     - medium
+     - A recorded sweep from -45 to -15 dBm a tone and a slope fit.
+     - Not built yet; the iip3 bench still prints one level.
+   * - R15
+     - The bank's drain bias drew 37 uA through every on switch.
+     - low
+     - Each drain biased from the complement of its bit.
+     - Power bench at codes 0, 8 and 15 (5.608, 5.603 and 5.604 mW at tt).
+   * - R16
+     - The loaded Q was 5.74 at ss_cold against 4 to 5.
+     - medium
+     - An rsil damping resistor, whose temperature coefficient follows
+       the coil's.
+     - Tank bench q_loaded at every corner; row cal_tilt.
+   * - R17
+     - The search started while the amplifier was still waking up, so the
+       range step always chose the higher gain and ss_cold clipped.
+     - high
+     - A transmission gate ties M1's gate to the mirror while wake is high
+       (0 to 40 ns), with an nMOS as wide as the pMOS so that opening it
+       does not kick the gate.
+     - Power bench wake_ns (4.1 to 20.5 ns after a valid supply at the four
+       corners, hand runs of the power deck); detector bench det_min_v;
+       calibration bench held_mv at each strobe.

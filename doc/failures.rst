@@ -143,8 +143,10 @@ Cause
    2.40 GHz hold opens while the other hold's switch turns on and kicks
    the detector output. The 2.48 GHz hold opens with nothing else moving.
 Fix
-   Not fixed yet. The two holds need to open under the same conditions, for
-   example with track_hi rising half a cycle after track_lo falls.
+   cal_sar now raises tone_hi and track_hi on the falling clock edge 10 ns
+   after the 2.40 GHz hold opens, and the 2.48 GHz hold opens on a falling
+   edge 10 ns before the strobe. The detector bench reads a hold-step
+   difference of -0.28 to +0.31 mV over the four corners (schematic).
 
 4 Detector
 ==========
@@ -199,6 +201,44 @@ Fix
    A transmission gate in front of the mirror gate, the bias helper
    switched at its diode's source, and a 5 kohm gate resistor.
 
+4.5 Reading offset from the time step
+-------------------------------------
+Symptom
+   With 10 ps steps the detector bench read an offset of -0.21 to -0.23
+   step at tt, ss_hot and ss_cold.
+Cause
+   The trapezoidal rule lowers the tank's resonance by (w h)^2/12, about
+   0.2% at 10 ps, which is 0.21 step.
+Fix
+   The readings run at 5 ps. The offset is now -0.056 to -0.077 step at the
+   four corners, and a run at 2.5 ps at tt agrees within 0.04 step.
+
+4.6 Lower gain too small, higher gain clipping at cold
+------------------------------------------------------
+Symptom
+   With mirror gains of 20 and 7 fingers, a 6 kohm load and the threshold
+   at 0.35 vdd, ss_hot gave 18.8 mV a step in the higher gain and 7.9 mV in
+   the lower, and at ss_cold the higher gain read det at 0.095 to 0.17 V,
+   below the mirror's saturation voltage of about 0.15 V.
+Cause
+   The gain ratio was too wide and the threshold too high. The measured
+   step ratio was 2.4 with 20 to 7 fingers, and at ss_hot it is 1.3 for
+   20 to 13.
+Fix
+   20 and 13 fingers, a 7.5 kohm load and the threshold at 0.29 vdd. At the
+   first level past the range flip the lower gain gives 19.65 mV a step at
+   ss_hot and 29.1 mV at ss_cold.
+
+4.7 det_min read low
+--------------------
+Symptom
+   det_min read 0.080 V at ss_cold.
+Cause
+   The window included det recovering after the switch out of the higher
+   gain.
+Fix
+   det_min is read in the last 4 ns before each hold opens (0.268 V).
+
 5 Track-and-hold and comparator
 ===============================
 
@@ -249,6 +289,41 @@ Fix
    seeds at 0.55 V. At 0.2 V and 0.95 V it is still about 2.1 mV rms on four
    seeds.
 
+5.6 Comparator offset at the ends of the input range
+----------------------------------------------------
+Symptom
+   Offset sigma of 3.02 mV at 0.2 V and 3.25 mV at 0.95 V of input on eight
+   fixed seeds at tt (1.18 mV at 0.55 V), against 1.5 mV.
+Cause
+   At 0.95 V the pair's drains fell to 40 mV within 0.2 ns of the strobe, so
+   the latch decided on its own mismatch: 2 mV of threshold shift on the
+   cross-coupled devices moved the offset by 2.3 to 2.4 mV. A 2 nm length
+   change on one side of the 0.5 um pMOS pair moved it by 1.5 mV at 0.2 V.
+   Removing the track-and-holds' mismatch did not change the spread.
+Fix
+   An nMOS pair of eight 5 um by 0.8 um instances a side, a 1.5 um tail,
+   a pMOS pair of four 6 um by 1 um instances a side, and longer latch and
+   pull-down devices. Offset sigma is now 1.32, 1.05 and 1.28 mV at 0.2,
+   0.55 and 0.95 V (eight seeds at tt, schematic).
+
+5.7 Decision time traded for offset
+-----------------------------------
+Symptom
+   With the cell of note 5.6 the decision at 1 mV of input takes 3.57 ns at
+   tt and 5.15 ns at ss_hot, against 1.62 and 2.70 ns before and the plan's
+   2 ns.
+Cause
+   The weaker tail and the longer latch devices that took the offset in.
+   A 3 um tail gave 3.2 ns at tt, but one sample at the top of the range
+   already reached -2.19 mV of offset, and a weaker tail alone left the
+   latch's share of the offset too large.
+Fix
+   None in the cell. The budget is set by the search instead: strobe is
+   high for a whole 20 ns cycle and comp_out is sampled on the clock edge
+   that ends it, while the SR latch holds the decision. Decision within
+   10 ns at 1 mV of input is the budget now, and the worst figure is
+   5.15 ns (ss_hot, `signoff sim signoff/balsa.toml strongarm`, schematic).
+
 5.5 Hysteresis and a glitch at the SR latch
 -------------------------------------------
 Symptom
@@ -284,3 +359,183 @@ Cause
 Fix
    The calibration bench runs the clock during reset, so the reset state is
    set before start.
+
+7 Calibration margin
+====================
+
+7.1 Every search one code low
+-----------------------------
+Symptom
+   All fourteen calibration runs of the first landing chose one code below
+   the least-tilt code: 6 against 7 at typical and in all eight mismatch
+   samples, 11 against 12 at ff_cold, 2 against 3 at ss_hot and with the
+   coil at 1.08.
+Cause
+   The search keeps the largest code whose tilt reads below zero, which is
+   the floor of the crossing, while the row measures against the nearest
+   code.
+Fix
+   tune_bank has a half-step unit on its own input half_step, which cal_sar
+   holds low from start until done. Each trial is then compared half a step
+   below the capacitance that it will have while amplifying. The tank bench
+   reads half_step_lsb as 0.506 at tt, 0.505 at ss_hot, 0.506 at ss_cold and
+   0.504 at ff_cold, and detector_shift_lsb as 0.028 at tt (schematic,
+   `signoff sim signoff/balsa.toml tank` at each corner).
+
+7.2 Bank bias current through the on switches
+---------------------------------------------
+Symptom
+   Each on unit drew 37 uA through its 32 kohm drain bias, 0.56 mA at
+   code 15, and the power bench ran at code 8 only.
+Cause
+   Every off drain was held at vdd, whatever its bit.
+Fix
+   Each unit's drain bias comes from the complement of its bit, so an on
+   switch sees its drain resistor to ground. The power bench now runs at
+   codes 0, 8 and 15 and reads 5.608, 5.603 and 5.604 mW at tt (schematic,
+   `signoff sim signoff/balsa.toml power --corner tt`).
+
+7.3 Loaded Q over budget at cold
+--------------------------------
+Symptom
+   The tank bench read a loaded Q of 5.74 at ss_cold against the budget of
+   4 to 5 (4.32 at ss_hot, 4.44 at tt), so a code moved the tilt by
+   0.31 dB near balance there.
+Cause
+   The rppd damping resistor has almost no temperature coefficient, while
+   the coil's resistance falls 3.9e-3 per K below 27 C and carries about
+   half of the loss.
+Fix
+   The damping resistor is rsil, whose resistance rises 3.1e-3 per K and so
+   takes a smaller share of the loss as the coil's grows. Attempts, loaded Q
+   from the tank bench on the schematic at ss_cold, ff_cold, ss_hot and tt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Damping
+        - ss_cold
+        - ff_cold
+        - ss_hot
+        - tt
+      * - rppd, 580 ohm
+        - 5.74
+        - not run
+        - 4.32
+        - 4.44
+      * - rsil, w 1 um, l 68 um
+        - 4.68
+        - 4.24
+        - 3.87
+        - 4.12
+      * - rsil, w 1 um, l 80 um
+        - 4.92
+        - 4.51
+        - 3.98
+        - 4.30
+      * - rsil, w 1 um, l 83 um (kept)
+        - Q83_SS_COLD
+        - Q83_FF_COLD
+        - Q83_SS_HOT
+        - Q83_TT
+
+7.4 Search started while the amplifier was waking up
+----------------------------------------------------
+Symptom
+   At ss_cold the detector output was still 1.08 V at 90 ns and 0.70 V when
+   the range step held it, and settled near 0.16 V only by 250 ns. The range
+   step kept the higher gain in every locked run.
+Cause
+   M1's gate is fed through 10 kohm into the 3 pF DC block, 35 ns a time
+   constant, and the search started at 50 ns.
+Fix
+   A transmission gate ties the gate to the mirror while the input wake is
+   high (0 to 40 ns in every bench). Opening it must not disturb the gate,
+   because the feed then takes several time constants to settle.
+   wake_ns is the time from a valid supply until the core current stays
+   within 1% of its final value, with a -30 dBm tone at 2.44 GHz and
+   code 15. The first two rows were read with 2 ns windows, which do not
+   hold whole tone periods, the others with windows of five tone periods.
+   The last row comes from copies of the power deck run by hand at each
+   corner (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bypass nMOS, pMOS, inverter pMOS
+        - Result, tt unless named
+      * - 10 um, 20 um, 2 um
+        - within 1% only at 182 ns
+      * - 10 um, 60 um, 2 um
+        - within 1% at 52 ns with the tone, 77 ns without
+      * - 10 um, 60 um, 2 um, whole tone periods
+        - wake_ns 79.9, the gate jumps 6.4 mV when wake falls
+      * - 10 um, 60 um, inverter pMOS 0.5 um by 4 um (slow edge)
+        - wake_ns 96
+      * - 10 um, 60 um, inverter pMOS 0.5 um by 10 um
+        - wake_ns 127
+      * - 35 um, 60 um, 2 um
+        - wake_ns 65.6
+      * - 50 um, 60 um, 2 um (kept)
+        - wake_ns 8.2 (tt), 20.5 (ss_cold), 20.5 (ss_hot), 4.1 (ff_cold)
+
+   The slow edge made it worse, so the jump is the overlap charge of the
+   60 um pMOS rather than its channel charge. An nMOS of nearly the same
+   width cancels it at the four corners. At the crossings of the ranges
+   (BALSA blocks at the crossings, section 5) the balance is less even:
+   with the transistors slow and the resistors and capacitors fast, the
+   gate still jumps 1.9 mV and
+   the current is back within 1% about 55 ns after time zero. start is
+   therefore sampled at 70 ns, 50 ns after the supply is valid.
+
+8 Layout
+========
+
+8.1 Bank range lost to the drawn dummies
+----------------------------------------
+Symptom
+   The first extracted bank gave 11.93% of range at tt and 11.43% at
+   ff_cold against 12%.
+Cause
+   Dummies tied to the tank put 47 fF on it, and the unit branch carries
+   about 7 fF more off capacitance than the schematic, most of it inside
+   the switch as the kit's generator draws it.
+Fix
+   Shorted dummies held at vss, TopMetal1 stripes over the active rows
+   only, a 7.5 um row pitch, a narrower drain strap and a smaller fixed
+   capacitor (28.2 um). The range is 12.07% at ff_cold, extracted.
+
+8.2 Floating dummies stopped the operating point
+------------------------------------------------
+Symptom
+   The whole-circuit tank bench failed with a singular matrix at a bank
+   dummy.
+Cause
+   Shorted dummies had no DC path.
+Fix
+   Every dummy is tied to vss.
+
+8.3 Gate routing of 77 ohm
+--------------------------
+Symptom
+   The first RC extraction of lna_core gave about 77 ohm in the gate path.
+Cause
+   The signal ran through single 9 ohm vias and a 120 um gate bus.
+Fix
+   The DC block is four plates under the M1 row, strapped on Metal3 to
+   Metal5 with via arrays. The gate path is now 1.28 ohm. The wider buses
+   then coupled the gate to vss and iref and cost S11 1 dB, which trimming
+   the buses recovered (-10.15 dB at tt, extracted).
+
+8.4 Kit generator devices failing DRC
+-------------------------------------
+Symptom
+   About 150 Metal2 and Metal3 area errors, an M2.b error at each bank
+   inverter and EXTB.c at the damping resistor.
+Cause
+   Lone 0.3 by 0.3 um via pads are under the minimum area, the generator's
+   0.5 um nMOS puts its gate bars too near its strips, and the resistor's
+   guard ring sits too near EXTBlock.
+Fix
+   0.3 by 0.5 um pads, 1 um inverter nMOS, and the resistor drawn without
+   its guard ring (LVS still matches).

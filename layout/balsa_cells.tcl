@@ -42,7 +42,7 @@ proc vwire {layer x y1 y2 {width 0.28}} {
 }
 
 # one via between metal n and n+1, centred on x y
-proc via {n x y} {
+proc via {n x y {pad_height 0.5}} {
     global via_size topvia_size tm1_pad m5_pad
     if {$n == 5} {
         set half [expr {$m5_pad / 2.0}]
@@ -53,9 +53,11 @@ proc via {n x y} {
         rect via5 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
         return
     }
+    # pads 0.3 x 0.5, so that a lone pad meets the 0.144 um2 of Mn.d
     set upper [expr {$n + 1}]
-    rect metal$n     [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal$upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    set half [expr {$pad_height / 2.0}]
+    rect metal$n     [expr {$x - 0.15}] [expr {$y - $half}] [expr {$x + 0.15}] [expr {$y + $half}]
+    rect metal$upper [expr {$x - 0.15}] [expr {$y - $half}] [expr {$x + 0.15}] [expr {$y + $half}]
     set half [expr {$via_size / 2.0}]
     rect via$n [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -65,9 +67,9 @@ proc stack {from to x y} {
 }
 
 # Metal4 from a Metal3 point down or up to a Metal3 bus
-proc drop {x y1 y2} {
+proc drop {x y1 y2 {pad_height 0.5}} {
     global drop_width
-    via 3 $x $y1
+    via 3 $x $y1 $pad_height
     via 3 $x $y2
     vwire metal4 $x $y1 $y2 $drop_width
 }
@@ -97,8 +99,8 @@ proc strip_x {x nf k} {
     return [expr {$x + ($k - $nf / 2.0) * $finger_pitch}]
 }
 
-proc mos {type name x y nf finger_width guard} {
-    place $type $name $x $y w $finger_width l 0.13 nf $nf guard $guard conn_gates 1
+proc mos {type name x y nf finger_width guard args} {
+    place $type $name $x $y w $finger_width l 0.13 nf $nf guard $guard conn_gates 1 {*}$args
 }
 
 # Via2 from every drain (parity 0) or source (parity 1) strip onto a Metal3
@@ -117,11 +119,12 @@ proc strap {x y nf parity y1 y2} {
 }
 
 # Via2 on a gate bar (side +1 top, -1 bottom), returning the bar's centre y
-proc gate_via {x y finger_width side} {
+proc gate_via {x y finger_width side {width 0.3}} {
     global bar_offset
     set by [expr {$y + $side * ($finger_width / 2.0 + $bar_offset)}]
-    rect via2 [expr {$x - 0.15}] [expr {$by - 0.1}] [expr {$x + 0.15}] [expr {$by + 0.1}]
-    rect metal3 [expr {$x - 0.2}] [expr {$by - 0.15}] [expr {$x + 0.2}] [expr {$by + 0.15}]
+    set half [expr {$width / 2.0}]
+    rect via2 [expr {$x - $half}] [expr {$by - 0.1}] [expr {$x + $half}] [expr {$by + 0.1}]
+    rect metal3 [expr {$x - $half - 0.05}] [expr {$by - 0.15}] [expr {$x + $half + 0.05}] [expr {$by + 0.15}]
     return $by
 }
 
@@ -138,7 +141,7 @@ proc ring_tie {x y nf top} {
 # drain and source on the first two strips, gate right of the ring, bulk on
 # the ring. A bus of {} leaves that terminal for the caller.
 proc mos_drops {x y nf finger_width drain_bus gate_bus source_bus bulk_bus} {
-    global finger_pitch ring_gap strip_inset
+    global finger_pitch ring_gap strip_inset bar_offset bar_half
     set reach [expr {$finger_width / 2.0 - $strip_inset}]
     if {$nf == 1} {
         set d_lo -0.15; set d_hi 0.15; set s_lo -0.15; set s_hi 0.15
@@ -155,6 +158,13 @@ proc mos_drops {x y nf finger_width drain_bus gate_bus source_bus bulk_bus} {
     if {$drain_bus ne {}}  { drop $dx $dy $drain_bus }
     if {$source_bus ne {}} { drop $sx $sy $source_bus }
     set by [gate_via $x $y $finger_width 1]
+    if {$nf == 1} {
+        # a single finger's gate bars are under the Metal2 area of M2.d
+        foreach side {1 -1} {
+            set bar_y [expr {$y + $side * ($finger_width / 2.0 + $bar_offset)}]
+            rect metal2 [expr {$x - 0.3}] [expr {$bar_y - $bar_half}] [expr {$x + 0.3}] [expr {$bar_y + $bar_half}]
+        }
+    }
     set gx [expr {$x + $nf / 2.0 * $finger_pitch + $ring_gap + 0.6}]
     hwire metal3 $by $x $gx 0.3
     if {$gate_bus ne {}} { drop $gx $by $gate_bus }
@@ -240,7 +250,7 @@ set track_mid    {-0.2 0.2}
 set track_gate   -1.47
 
 proc unit_row {prefix y roles} {
-    global unit_pitch unit_nf unit_finger track_drain track_source track_mid track_gate
+    global unit_pitch unit_nf unit_finger track_drain track_source track_mid track_gate bar_offset bar_half
     set index 0
     foreach role $roles {
         set x [expr {2.5 + $index * $unit_pitch}]
@@ -253,10 +263,14 @@ proc unit_row {prefix y roles} {
                 rect metal1 [expr {$x - 1.0}] [expr {$y - 3.0}] [expr {$x + 1.0}] [expr {$y - 1.4}]
             }
             mb {
-                # diode connection on Metal2, drain strips up to the top bar
+                # diode connection on Metal2: the top bar is carried over
+                # every strip, so the drain strips' risers leave no sliver
+                set bar_y [expr {$y + $unit_finger / 2.0 + $bar_offset}]
+                rect metal2 [expr {[strip_x $x $unit_nf 0] - 0.1}] [expr {$bar_y - $bar_half}] \
+                    [expr {[strip_x $x $unit_nf $unit_nf] + 0.1}] [expr {$bar_y + $bar_half}]
                 for {set k 0} {$k <= $unit_nf} {incr k 2} {
                     set sx [strip_x $x $unit_nf $k]
-                    rect metal2 [expr {$sx - 0.1}] [expr {$y + 1.0}] [expr {$sx + 0.1}] [expr {$y + 1.4}]
+                    rect metal2 [expr {$sx - 0.1}] [expr {$y + 1.0}] [expr {$sx + 0.1}] $bar_y
                 }
                 strap $x $y $unit_nf 1 [expr {$y + [lindex $track_mid 0]}] [expr {$y + [lindex $track_mid 1]}]
                 gate_via $x $y $unit_finger 1
@@ -264,7 +278,8 @@ proc unit_row {prefix y roles} {
             default {
                 strap $x $y $unit_nf 0 [expr {$y + [lindex $track_drain 0]}] [expr {$y + [lindex $track_drain 1]}]
                 strap $x $y $unit_nf 1 [expr {$y + [lindex $track_source 0]}] [expr {$y + [lindex $track_source 1]}]
-                gate_via $x $y $unit_finger -1
+                # a row of Via2 cuts along the bar, as each cut is 9 ohm
+                gate_via $x $y $unit_finger -1 2.4
             }
         }
         incr index
@@ -283,6 +298,9 @@ proc row_track {y span x1 x2} {
 row_track $row_m1_y $track_drain  $m1_x1 100.5
 row_track $row_m1_y $track_source $m1_x1 $m1_x2
 hwire metal3 [expr {$row_m1_y + $track_gate}] [expr {-6.0}] [expr {$m1_x2 + 1.8}] 0.3
+# M1's gate track widens under the row into the strap of the DC block
+set gate_strap {-2.4 -1.32}
+rect metal3 [expr {$m1_x1 - 1.9}] [expr {$row_m1_y + [lindex $gate_strap 0]}] [expr {$m1_x2 + 1.9}] [expr {$row_m1_y + [lindex $gate_strap 1]}]
 row_track $row_m2_y $track_drain  $m2_x1 148.0
 row_track $row_m2_y $track_source $m2_x1 100.5
 hwire metal3 [expr {$row_m2_y + $track_gate}] [expr {-10.0}] [expr {$m2_x2 + 1.8}] 0.3
@@ -303,7 +321,14 @@ set bus(vdd)     22.4
 set bus(vss)     23.6
 set bus(wake)    24.8
 set bus(wake_b)  26.0
-foreach net {gate iref vdd vss wake wake_b} { hwire metal3 $bus($net) $bus_x1 $bus_x2 }
+# each bus ends at its last tap, to keep gate and iref short
+set bus_end(gate)   2.0
+set bus_end(iref)   50.0
+set bus_end(vdd)    $bus_x2
+set bus_end(vss)    $bus_x2
+set bus_end(wake)   -15.0
+set bus_end(wake_b) -15.0
+foreach net {gate iref vdd vss wake wake_b} { hwire metal3 $bus($net) $bus_x1 $bus_end($net) }
 
 # trunks from the rows
 drop -6.0  [expr {$row_m1_y + $track_gate}] $bus(gate)
@@ -312,14 +337,27 @@ foreach ty $tap_y { stack 1 3 -14.0 $ty }
 drop -14.0 [lindex $tap_y 0] $bus(vss)
 foreach ty [lrange $tap_y 1 end] { via 3 -14.0 $ty }
 
-# drain1 joins the M1 drains and the M2 sources right of the rows
+# drain1 joins the M1 drains and the M2 sources right of the rows and
+# through a wide Metal4 strap at every M2 unit. The single drop alone left
+# 35 ohm between M1 and M2, which raised the Miller load on M1's gate.
 drop 100.0 [expr {$row_m1_y + 0.725}] [expr {$row_m2_y - 0.725}]
+set strap_half 1.0
+for {set unit 1} {$unit <= 8} {incr unit} {
+    set x [expr {2.5 + $unit * $unit_pitch}]
+    set y1 [expr {$row_m1_y + [lindex $track_drain 0]}]
+    set y2 [expr {$row_m2_y + [lindex $track_source 1]}]
+    rect metal4 [expr {$x - $strap_half}] $y1 [expr {$x + $strap_half}] $y2
+    foreach {v1 v2} [list [expr {$y1 + 0.12}] [expr {$row_m1_y + [lindex $track_drain 1] - 0.12}] \
+                          [expr {$row_m2_y + [lindex $track_source 0] + 0.12}] [expr {$y2 - 0.12}]] {
+        rect via3 [expr {$x - $strap_half + 0.1}] $v1 [expr {$x + $strap_half - 0.1}] $v2
+    }
+}
 
 # mirror: drain and gate up to iref, source down to the tie
 set mb_x 47.5
 drop [expr {$mb_x + 1.2}] [expr {$row_m1_y + 1.47}] $bus(iref)
 hwire metal3 [expr {$row_m1_y + 1.47}] $mb_x [expr {$mb_x + 1.2}] 0.3
-drop [expr {$mb_x - 1.0}] $row_m1_y [lindex $tap_y 0]
+drop [expr {$mb_x - 1.0}] $row_m1_y [lindex $tap_y 0] 0.4
 stack 1 3 [expr {$mb_x - 1.0}] [lindex $tap_y 0]
 
 # ------------------------------------------------------------------------------
@@ -330,8 +368,8 @@ mos sg13_lv_pmos xwkp -46.0 $dev_y 1 2.0 1
 mos_drops -46.0 $dev_y 1 2.0 $bus(wake_b) $bus(wake) $bus(vdd) $bus(vdd)
 mos sg13_lv_nmos xwkn -40.0 $dev_y 1 1.0 1
 mos_drops -40.0 $dev_y 1 1.0 $bus(wake_b) $bus(wake) $bus(vss) $bus(vss)
-mos sg13_lv_nmos xbypn -33.0 $dev_y 2 5.0 1
-mos_drops -33.0 $dev_y 2 5.0 $bus(iref) $bus(wake) $bus(gate) $bus(vss)
+mos sg13_lv_nmos xbypn -32.0 $dev_y 10 5.0 1
+mos_drops -32.0 $dev_y 10 5.0 $bus(iref) $bus(wake) $bus(gate) $bus(vss)
 mos sg13_lv_pmos xbypp -20.0 $dev_y 12 5.0 1
 mos_drops -20.0 $dev_y 12 5.0 $bus(iref) $bus(wake_b) $bus(gate) $bus(vdd)
 
@@ -349,10 +387,8 @@ drop $rfeed_x $r2_y $bus(gate)
 drop [res_ring_tie $rfeed_x 45.0 0.5 3] 45.0 $bus(vss)
 
 # ------------------------------------------------------------------------------
-# Capacitors
+# Bias and supply capacitors
 # ------------------------------------------------------------------------------
-# The DC block is 45 um square, over the generator's 30 um limit, so it is
-# drawn as four 22.5 um plates in parallel (the same area).
 proc cap_drops {pads top_bus bottom_bus} {
     lassign $pads tx ty bx by
     if {$top_bus ne {}} { via 3 $tx $ty; drop $tx $ty $top_bus }
@@ -362,14 +398,60 @@ set pads [cap xcbias 25.0 52.0 r w 20 l 20]
 cap_drops $pads $bus(iref) $bus(vss)
 set pads [cap xcdec 66.0 57.0 r w 30 l 30]
 cap_drops $pads $bus(vdd) $bus(vss)
-set pads [cap xcblock 113.0 64.0 r w 22.5 l 22.5 nx 2 ny 2]
-cap_drops [list {} {} [lindex $pads 2] [lindex $pads 3]] {} $bus(gate)
-lassign $pads tx ty bx by x1 y1 x2 y2
-# the generator joins the plates only within a column
-set mid_x [expr {($x1 + $x2) / 2.0}]
-rect metal5 [expr {$mid_x - 0.5}] [expr {$y1 + 1.0}] [expr {$mid_x + 0.5}] [expr {$y2 - 1.0}]
-rect metal6 [expr {$mid_x - 1.5}] [expr {$y1 + 12.0}] [expr {$mid_x + 1.5}] [expr {$y2 - 12.0}]
-port_label rf_in metal6 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+
+# ------------------------------------------------------------------------------
+# DC block under the M1 row
+# ------------------------------------------------------------------------------
+# The 30 um square is drawn as four 15 um plates in a row under M1. Their
+# bottom plates join a Metal5 strap that reaches the gate track through Via4
+# and Via3 arrays, and the source track gets a Metal4 strap the same way, so
+# the RF gate and source paths stay short and wide. Both straps break where the mirror's source drops to the
+# tie, because the drop is on Metal4 too.
+set block_side   15.0
+set block_pitch  24.5     ;# spread along the whole strap
+set block_y      [expr {-6.6 - $block_side / 2.0}]   ;# top edge on the Metal5 strap
+set block_x0     [expr {$mb_x - 1.5 * $block_pitch}]
+for {set plate 0} {$plate < 4} {incr plate} {
+    place cap_cmim xcblock_$plate [expr {$block_x0 + $plate * $block_pitch}] $block_y w $block_side l $block_side
+}
+rect metal6 $block_x0 [expr {$block_y - 1.5}] [expr {$block_x0 + 3 * $block_pitch}] [expr {$block_y + 1.5}]
+rect metal5 [expr {$m1_x1 - 1.9}] -6.5 [expr {$m1_x2 + 1.9}] [expr {$row_m1_y + [lindex $gate_strap 1]}]
+set segments [list [list [expr {$m1_x1 - 1.9}] [expr {$mb_x - 1.6}]] [list [expr {$mb_x - 0.4}] [expr {$m1_x2 + 1.9}]]]
+foreach segment $segments {
+    lassign $segment x1 x2
+    foreach {y1 y2} [list {*}$gate_strap {*}$track_source] {
+        rect metal4 $x1 [expr {$row_m1_y + $y1}] $x2 [expr {$row_m1_y + $y2}]
+        rect via3 [expr {$x1 + 0.2}] [expr {$row_m1_y + $y1 + 0.12}] [expr {$x2 - 0.2}] [expr {$row_m1_y + $y2 - 0.12}]
+    }
+    lassign $gate_strap y1 y2
+    rect via4 [expr {$x1 + 0.2}] [expr {$row_m1_y + $y1 + 0.12}] [expr {$x2 - 0.2}] [expr {$row_m1_y + $y2 - 0.12}]
+}
+port_label rf_in metal6 $block_x0 $block_y
+
+# ------------------------------------------------------------------------------
+# Source strap on TopMetal1
+# ------------------------------------------------------------------------------
+# The source's Metal4 strap widens up to the drain track's edge, and every M1
+# unit has a Via4 and TopVia1 stack from it to a TopMetal1 strip over the whole
+# row. The port sits at the row's centre. With the port on the Metal3 track's
+# end, rf_s had 4.2 ohm to M1's sources, 3.3 of them in the track.
+set source_m4   {-1.0 -0.2}
+set source_m5   {-0.72 0.3}    ;# 0.6 from the gate strap (M5.f beside a wide plate)
+set source_tm1  {-1.1 0.7}
+foreach segment $segments {
+    lassign $segment x1 x2
+    rect metal4 $x1 [expr {$row_m1_y + [lindex $source_m4 0]}] $x2 [expr {$row_m1_y + [lindex $source_m4 1]}]
+}
+set index 0
+foreach role $row_m1 {
+    set x [expr {2.5 + $index * $unit_pitch}]
+    incr index
+    if {$role ne "m1"} { continue }
+    rect metal5 [expr {$x - 1.5}] [expr {$row_m1_y + [lindex $source_m5 0]}] [expr {$x + 1.5}] [expr {$row_m1_y + [lindex $source_m5 1]}]
+    rect via4 [expr {$x - 1.3}] [expr {$row_m1_y - 0.62}] [expr {$x + 1.3}] [expr {$row_m1_y - 0.3}]
+    rect via5 [expr {$x - 1.2}] [expr {$row_m1_y - 0.52}] [expr {$x + 1.2}] [expr {$row_m1_y + 0.1}]
+}
+rect metal6 [expr {$m1_x1 - 1.9}] [expr {$row_m1_y + [lindex $source_tm1 0]}] [expr {$m1_x2 + 1.9}] [expr {$row_m1_y + [lindex $source_tm1 1]}]
 
 # ------------------------------------------------------------------------------
 # Tank damping
@@ -377,17 +459,16 @@ port_label rf_in metal6 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 set rdamp_x 148.0
 set rdamp_l 83.0
 set rdamp_y [expr {$row_m2_y + 0.725 + $rdamp_l / 2.0 + 0.28}]
-place rsil xrdamp $rdamp_x $rdamp_y w 1 l $rdamp_l bar 0
+place rsil xrdamp $rdamp_x $rdamp_y w 1 l $rdamp_l bar 0 guard 0
 set r1_y [res_terminal $rdamp_x $rdamp_y $rdamp_l 1]
 set r2_y [res_terminal $rdamp_x $rdamp_y $rdamp_l -1]
 hwire metal3 $r1_y $rdamp_x [expr {$rdamp_x - 3.0}] 0.4
 drop [expr {$rdamp_x - 3.0}] $r1_y $bus(vdd)
-drop [res_ring_tie $rdamp_x $rdamp_y 1.0 3] $rdamp_y $bus(vss)
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-port_label rf_s metal3 [expr {$m1_x2 + 1.0}] [expr {$row_m1_y - 0.725}]
+port_label rf_s metal6 $mb_x [expr {$row_m1_y - 0.2}]
 port_label tank metal3 [expr {$m2_x2 + 3.0}] [expr {$row_m2_y + 0.725}]
 port_label iref metal3 [expr {$bus_x1 + 0.5}] $bus(iref)
 port_label wake metal3 [expr {$bus_x1 + 0.5}] $bus(wake)
@@ -395,3 +476,241 @@ port_label vdd metal3 [expr {$bus_x1 + 0.5}] $bus(vdd)
 port_label vss metal3 [expr {$bus_x1 + 0.5}] $bus(vss)
 
 finish lna_core
+
+# ==============================================================================
+# tune_bank
+# ==============================================================================
+load tune_bank
+box values 0 0 0 0
+
+# ------------------------------------------------------------------------------
+# Unit array
+# ------------------------------------------------------------------------------
+# Sixteen active units in a 4 x 4 core, a ring of dummies around it. Group
+# code2 takes the corners and code3 the edges, code1 the anti-diagonal of the
+# centre, code0 and the half-step unit its diagonal, so every binary group
+# has its centroid at the array's centre and the two single units sit one
+# half pitch either side of it.
+set array_pitch_x 12.5
+set array_pitch_y 7.5     ;# TopMetal1 5.3 wide, 2.2 apart (TM1.b 1.64)
+set dummy_gap     2.0     ;# more between the dummy rows and the tank's stripes
+set array_x0      0.0
+set array_y0      0.0
+set lane_offset   4.35    ;# first Metal4 lane left of a unit's centre, Via4 1.12 off the MIM
+set lane_pitch    0.6
+set unit_side     6.0
+set half_side     4.35
+
+# read top row first: rows 4 to 1, columns 1 to 4
+set unit_map {
+    {u2_0 u3_0 u3_1 u2_1}
+    {u3_2 u1_0 uh   u3_3}
+    {u3_4 u0_0 u1_1 u3_5}
+    {u2_2 u3_6 u3_7 u2_3}
+}
+
+proc array_x {column} { global array_x0 array_pitch_x; return [expr {$array_x0 + $column * $array_pitch_x}] }
+proc array_y {row} {
+    global array_y0 array_pitch_y dummy_gap
+    return [expr {$array_y0 + $row * $array_pitch_y + ($row >= 1 ? $dummy_gap : 0) + ($row >= 5 ? $dummy_gap : 0)}]
+}
+proc lane_x {column k} { global lane_offset lane_pitch; return [expr {[array_x $column] - $lane_offset - $k * $lane_pitch}] }
+
+# Every cap is placed. A dummy's plates are shorted through a TopVia1 on its
+# tab and held at vss, so the dummies add nothing to tank and leave no
+# floating node for the operating point. Column 5 takes its tabs on the
+# right, clear of the tank spine.
+for {set row 0} {$row < 6} {incr row} {
+    for {set column 0} {$column < 6} {incr column} {
+        set x [array_x $column]
+        set y [array_y $row]
+        set active [expr {$row >= 1 && $row <= 4 && $column >= 1 && $column <= 4}]
+        if {$active} {
+            set unit [lindex $unit_map [expr {4 - $row}] [expr {$column - 1}]]
+            set side [expr {$unit eq "uh" ? $half_side : $unit_side}]
+            place cap_cmim xc$unit $x $y w $side l $side
+            set lane [lane_x $column [expr {$row - 1}]]
+            rect metal5 [expr {$lane - 0.15}] [expr {$y - 0.25}] [expr {$x - $side / 2.0}] [expr {$y + 0.25}]
+            via 4 $lane $y
+            set unit_at($unit) [list $column [expr {$row - 1}]]
+        } else {
+            place cap_cmim xcdummy_${row}_$column $x $y w $unit_side l $unit_side
+            set side [expr {$column == 5 ? 1 : -1}]
+            set tab [expr {$x + $side * 6.0}]
+            rect metal5 [expr {$tab - 0.5}] [expr {$y - 0.5}] [expr {$x + $side * 3.0}] [expr {$y + 0.5}]
+            rect metal6 [expr {$tab - 0.9}] [expr {$y - 0.9}] [expr {$x + $side * 2.0}] [expr {$y + 0.9}]
+            via 5 $tab $y
+            if {$column == 0 || $column == 5} { via 4 $tab $y }
+        }
+    }
+}
+
+# dummies to vss: rows 0 and 5 joined on TopMetal1 (row 5 stops short of
+# the tank spine), columns 0 and 5 on Metal4 down to the vss bus
+set dummy_line(0) [expr {[array_x 0] - 6.0}]
+set dummy_line(5) [expr {[array_x 5] + 6.0}]
+rect metal6 [expr {$dummy_line(0) - 0.9}] [expr {[array_y 0] - 2.65}] [expr {$dummy_line(5) + 0.9}] [expr {[array_y 0] + 2.65}]
+rect metal6 [expr {$dummy_line(0) - 0.9}] [expr {[array_y 5] - 2.65}] [expr {[array_x 4] + 2.65}] [expr {[array_y 5] + 2.65}]
+
+# top plates: a TopMetal1 stripe over each active row, joined by a spine
+# between columns 4 and 5 that leaves the array at the top
+set stripe_x1 [expr {[array_x 1] - 2.65}]
+set spine_x1  [expr {[array_x 4] + 5.25}]
+set spine_x2  [expr {$spine_x1 + 2.0}]
+for {set row 1} {$row <= 4} {incr row} {
+    set y [array_y $row]
+    rect metal6 $stripe_x1 [expr {$y - 2.65}] $spine_x2 [expr {$y + 2.65}]
+}
+set bar_y1 [expr {[array_y 5] + 4.5}]
+set bar_y2 [expr {$bar_y1 + 2.0}]
+rect metal6 $spine_x1 [expr {[array_y 1] - 2.65}] $spine_x2 $bar_y2
+
+# ------------------------------------------------------------------------------
+# Switches, four rows under the array
+# ------------------------------------------------------------------------------
+# Switch k of a column serves the unit of row k+1 and joins its lane with a
+# Metal3 jog from the drain strap. Drains are the inner (odd) strips, to keep
+# the junction on the tank side small. Gate drops and the vss spine run down
+# the right of each column to the buses.
+set switch_pitch  5.0
+set switch_top    [expr {[array_y 0] - 7.45}]
+set switch_finger 2.25
+set vss_spine     3.0     ;# right of the column centre
+set gate_drop0    3.62
+set drop_pitch    0.6
+
+proc switch_y {k} { global switch_top switch_pitch; return [expr {$switch_top - $k * $switch_pitch}] }
+
+set res_top      [expr {[switch_y 3] - 3.6}]
+set res_length   60.0
+set res_pitch    2.0
+set res_first   -5.0      ;# resistor k at column centre + res_first + k res_pitch
+set res_step     0.8      ;# each resistor 0.8 um lower than the one before
+set bus_top      [expr {$res_top - $res_length - 0.56 - 3 * $res_step - 2.5}]
+set bus_pitch    1.2
+set bus_names    {vss code3 code2 code1 code0 half_step code3_b code2_b code1_b code0_b half_step_b vdd}
+set index 0
+foreach net $bus_names {
+    set bus($net) [expr {$bus_top - $index * $bus_pitch}]
+    incr index
+}
+set bank_bus_x1 [expr {[array_x 0] - 34.0}]
+set bank_bus_x2 [expr {[array_x 5] + 40.0}]
+foreach net $bus_names { hwire metal3 $bus($net) $bank_bus_x1 $bank_bus_x2 }
+
+foreach unit [array names unit_at] {
+    lassign $unit_at($unit) column k
+    set x [array_x $column]
+    set y [switch_y $k]
+    set nf [expr {$unit eq "uh" ? 4 : 8}]
+    set code [expr {$unit eq "uh" ? "half_step" : "code[string index $unit 1]"}]
+    # half the drain strips' Via1 and Metal2, as their side coupling to the
+    # source strips is off capacitance on the tank
+    mos sg13_lv_nmos xsw$unit $x $y $nf $switch_finger 1 viadrn 50
+    set lane [lane_x $column $k]
+
+    # drain to the lane, source and ring to the spine
+    lassign [strap $x $y $nf 1 [expr {$y - 0.2}] [expr {$y + 0.2}]] left right
+    rect metal3 [expr {$lane - 0.15}] [expr {$y - 0.2}] $left [expr {$y + 0.2}]
+    via 3 $lane $y
+    strap $x $y $nf 0 [expr {$y - 0.8}] [expr {$y - 0.45}]
+    set ring_x [expr {$x + $nf / 2.0 * $finger_pitch + $ring_gap}]
+    rect metal1 [expr {$ring_x - 0.15}] [expr {$y - 0.75}] [expr {$ring_x + 0.15}] [expr {$y - 0.2}]
+    stack 1 3 $ring_x [expr {$y - 0.475}]
+    set spine [expr {$x + $vss_spine}]
+    rect metal3 $x [expr {$y - 0.8}] [expr {$spine + 0.15}] [expr {$y - 0.45}]
+    rect metal3 [expr {$ring_x - 0.15}] [expr {$y - 0.8}] [expr {$spine + 0.15}] [expr {$y - 0.225}]
+    via 3 $spine [expr {$y - 0.475}]
+
+    # gate to its code bus
+    set gate_y [gate_via $x $y $switch_finger -1]
+    set gate_x [expr {$x + $gate_drop0 + $k * $drop_pitch}]
+    hwire metal3 $gate_y $x $gate_x 0.3
+    drop $gate_x $gate_y $bus($code)
+}
+
+foreach column {0 5} {
+    vwire metal4 $dummy_line($column) [array_y 5] $bus(vss) $drop_width
+    via 3 $dummy_line($column) $bus(vss)
+}
+
+# one vss spine a column, from its top switch to the bus
+for {set column 1} {$column <= 4} {incr column} {
+    set spine [expr {[array_x $column] + $vss_spine}]
+    vwire metal4 $spine [expr {[switch_y 0] - 0.475}] $bus(vss) $drop_width
+    via 3 $spine $bus(vss)
+}
+
+# lanes from the unit down past the switches to the resistor tops
+foreach unit [array names unit_at] {
+    lassign $unit_at($unit) column k
+    set lane [lane_x $column $k]
+    set y_top [expr {[array_y [expr {$k + 1}]]}]
+    set y_end [expr {$res_top - $k * $res_step}]
+    vwire metal4 $lane $y_top $y_end $drop_width
+}
+
+# ------------------------------------------------------------------------------
+# Drain resistors
+# ------------------------------------------------------------------------------
+# No guard ring: rppd is P+ poly over the field, tied by the substrate that
+# the switches' rings hold at vss.
+foreach unit [array names unit_at] {
+    lassign $unit_at($unit) column k
+    set x [expr {[array_x $column] + $res_first + $k * $res_pitch}]
+    set top [expr {$res_top - $k * $res_step}]
+    set y [expr {$top - $res_length / 2.0 - 0.28}]
+    set code_b [expr {$unit eq "uh" ? "half_step_b" : "code[string index $unit 1]_b"}]
+    place rppd xru$unit $x $y w 0.5 l $res_length bar 0 guard 0
+    set r1_y [res_terminal $x $y $res_length 1]
+    set r2_y [res_terminal $x $y $res_length -1]
+    set lane [lane_x $column $k]
+    hwire metal3 $r1_y $lane $x 0.3
+    via 3 $lane $r1_y
+    drop $x $r2_y $bus($code_b)
+}
+
+# ------------------------------------------------------------------------------
+# Complement inverters, left of the array under the dummy column
+# ------------------------------------------------------------------------------
+set inv_y   [expr {$bus(vdd) - 4.0}]
+set inv_x   [expr {[array_x 0] + 3.0}]
+set inv_pitch 3.2
+foreach {code code_b} {code3 code3_b code2 code2_b code1 code1_b code0 code0_b half_step half_step_b} {
+    set suffix [expr {$code eq "half_step" ? "h" : [string index $code 4]}]
+    mos sg13_lv_pmos xinp$suffix $inv_x $inv_y 1 1.0 1
+    mos_drops $inv_x $inv_y 1 1.0 $bus($code_b) $bus($code) $bus(vdd) $bus(vdd)
+    set inv_x [expr {$inv_x - $inv_pitch}]
+}
+set inv_x [expr {$inv_x - 1.5}]
+foreach {code code_b} {code3 code3_b code2 code2_b code1 code1_b code0 code0_b half_step half_step_b} {
+    set suffix [expr {$code eq "half_step" ? "h" : [string index $code 4]}]
+    mos sg13_lv_nmos xinn$suffix $inv_x $inv_y 1 1.0 1
+    mos_drops $inv_x $inv_y 1 1.0 $bus($code_b) $bus($code) $bus(vss) $bus(vss)
+    set inv_x [expr {$inv_x - $inv_pitch}]
+}
+
+# ------------------------------------------------------------------------------
+# Fixed capacitance, right of the array
+# ------------------------------------------------------------------------------
+set cfix_side 27.25
+set cfix_x [expr {[array_x 5] + 7.0 + $cfix_side / 2.0 + 1.5}]
+set cfix_y [expr {$bar_y1 + 1.0 - ($cfix_side / 2.0 - 0.2)}]
+place cap_cmim xcfix $cfix_x $cfix_y w $cfix_side l $cfix_side
+rect metal6 $spine_x1 $bar_y1 $cfix_x $bar_y2
+set tab_x $cfix_x
+set tab_y [expr {$cfix_y - $cfix_side / 2.0 - 3.0}]
+rect metal5 [expr {$tab_x - 0.5}] [expr {$tab_y - 0.5}] [expr {$tab_x + 0.5}] [expr {$cfix_y - $cfix_side / 2.0}]
+via 4 $tab_x $tab_y
+drop $tab_x $tab_y $bus(vss)
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+port_label tank metal6 [expr {$spine_x1 + 1.0}] [array_y 3]
+foreach net {code3 code2 code1 code0 half_step vdd vss} {
+    port_label $net metal3 [expr {$bank_bus_x1 + 0.5}] $bus($net)
+}
+
+finish tune_bank
+quit -noprompt

@@ -54,7 +54,9 @@ The top level `balsa` (cells/balsa.sp) has these ports.
 | rf_s | inout | M1 source, to the external Ls |
 | tank | out | tank node, to the mixer |
 | iref | in | bias reference current, 250 uA into the 1:16 mirror |
+| wake | in | high for 20 ns after the supply and iref are valid, ties M1's gate to the mirror while the amplifier starts; start may be sampled 50 ns after the supply is valid |
 | code3 to code0 | in | bank code, high adds capacitance |
+| half_step | in | high puts the half-step unit in the tank (amplifying), low during the search |
 | cal_en | in | powers the detector, both track-and-holds and the comparator |
 | range | in | detector gain setting, high is the lower gain |
 | track_lo, track_hi | in | each track-and-hold tracks while its input is high |
