@@ -539,3 +539,47 @@ Cause
 Fix
    0.3 by 0.5 um pads, 1 um inverter nMOS, and the resistor drawn without
    its guard ring (LVS still matches).
+
+8.5 Input match lost to the wider bypass and the drawn gate wiring
+------------------------------------------------------------------
+Symptom
+   With the 50 um bypass nMOS of note 7.4 the extracted core gave s11 of
+   -7.96 dB at ss_cold and -8.42 dB at tt (-14.6 dB on the schematic).
+Cause
+   About 176 fF of extracted wiring on the gate net (44 fF to iref in the
+   bypass strips, 54 fF to vss) and the larger bypass put the input
+   resonance near 2.24 GHz, with about 32 ohm of real input impedance.
+Fix
+   The DC block is 1.35 pF (30 um square, four 15 um plates) rather than
+   3 pF, which moves the resonance back into the band. The sweep was made
+   by editing the block's size in the extracted netlist.
+
+8.6 Resistive and capacitive extraction disagreeing by 4 dB
+-----------------------------------------------------------
+Symptom
+   Cutting the source routing resistance made the resistive extraction's
+   s11 worse (-8.37 dB at ss_cold), and a 0.94 pF block tuned for it gave
+   -12.3 dB with resistance but -7.98 dB without.
+Cause
+   35 ohm between M1's drains and M2's sources, through one drop of single
+   Via3 cuts, which moved the resonance near 2.30 GHz.
+Fix
+   2 um Metal4 straps between the rows (1.41 ohm) and TopMetal1 over M1's
+   sources with the rf_s port at the row's centre (0.85 ohm, from
+   4.17 ohm). lna_core is now extracted with resistance, and its s11 is
+   -11.8 to -12.9 dB over the four corners (`signoff run
+   signoff/lna_core.toml`, extracted).
+
+8.7 Bank range margin at ff_cold
+--------------------------------
+Symptom
+   12.07% at ff_cold, extracted, against 12%.
+Cause
+   The drawn switch's off capacitance, as note 8.1.
+Fix
+   Attempts at ff_cold, extracted: 5.9 um units with 16 um switches gave
+   13.20% but a unit Q of 29.7 at tt; 5.9 um with 18 um switches 12.88%;
+   6.0 um units with 18 um switches and a 27.25 um fixed capacitor 13.66%
+   (kept, 14.26% at tt). The unit Q is 32.6 at tt, 45.3 at ff_cold, 25.2 at
+   ss_cold and 21.3 at ss_hot, from a single unit in a scratch deck, so
+   the branch Q is under 30 at the slow corners.

@@ -89,4 +89,8 @@ The project needs these tools, which its machine provides: ngspice 45 with its X
 
 ## 5 Departures from the plan
 
-The detector could not reach 15 mV a step as a bare square-law device on an rppd load within the allowed tank loading and output resistance. Its detected current is taken through a replica subtraction and filtered mirrors to the rppd load, and the range input switches the mirror gain (10 or 3.5) rather than the load. The threshold is an rppd divider at 0.35 vdd rather than a replica, because a replica threshold ranked the corners the wrong way. The comparator has complementary input pairs, so that it decides over the detector's whole output range. These are recorded in doc/failures.rst.
+The detector could not reach 15 mV a step as a bare square-law device on an rppd load within the allowed tank loading and output resistance. Its detected current is taken through a replica subtraction and filtered mirrors to the rppd load, and the range input switches the mirror gain (20 or 13 fingers against the reference) rather than the load. The threshold is an rppd divider at 0.29 vdd rather than a replica, because a replica threshold ranked the corners the wrong way. The comparator has complementary input pairs, so that it decides over the detector's whole output range.
+
+The comparator's input pairs are sized for offset (1.05 to 1.32 mV sigma over the input range), which makes its decision at 1 mV of input take up to 5.15 ns (ss_hot) against the plan's 2 ns. Its budget is now a decision within 10 ns, because strobe is high for a whole 20 ns cycle and comp_out is sampled on the edge that ends it.
+
+The amplifier wakes up through a transmission gate across the gate-feed resistor while wake is high, and start is sampled 50 ns after the supply is valid. The DC block is 1.35 pF rather than 3 pF, which centres the input match with the drawn gate wiring. These are recorded in doc/failures.rst.
