@@ -135,11 +135,14 @@ All three hold for the plan.
      - The first part does not hold: signoff simulates the extracted RF
        devices finger by finger with rfmode kept, and the noise bench
        prints m1_gate_ohm, m1_source_ohm and m1_fingers from the netlist
-       it simulates. The routing part holds: lna_core is now extracted
-       with resistance, so the drawn gate and source routing count
-       (m1_gate_ohm 1.29 ohm and m1_source_ohm 0.85 ohm, nf 2.14 dB at tt,
-       extracted). The first layout's 35 ohm between M1's drains and M2's
-       sources was found this way and strapped.
+       it simulates. The routing part holds: signoff/lna_core.toml
+       extracts the core with resistance, and a noise run by hand on that
+       netlist gave m1_gate_ohm 1.29 ohm, m1_source_ohm 0.85 ohm and nf
+       2.14 dB at tt. The first layout's 35 ohm between M1's drains and
+       M2's sources was found this way and strapped. The whole-circuit
+       benches still take the core with capacitance only, because the
+       resistive netlist made a calibration transient run past 32 minutes
+       (routing_resistance in signoff/pending).
    * - S3
      - A code step is 1.87% of C, so at loaded Q 4 to 5 the tilt moves by
        0.17 to 0.26 dB a code, and with two ranges a band of dies sits

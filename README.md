@@ -18,31 +18,35 @@ Both band edges pass through the same amplifier, detector and holds, so detector
 
 ## 1 Results
 
-The table below gives each locked row at the typical corner, from the schematic with estimated wire loads. Each figure names the `signoff` run that made it. No layout exists yet, so no figure here is from an extracted netlist, and no model figure exists yet. The rows at the other corners, in mismatch and with the coil moved are in build/signoff/balsa/spec/table.md after a run, and every row not met is listed in signoff/pending.
+lna_core and tune_bank are drawn (layout/balsa_cells.tcl) and extracted by `signoff`. Their own configurations, signoff/lna_core.toml and signoff/tune_bank.toml, judge each block alone on its extracted netlist, the core with resistance and capacitance and the bank with capacitance. The whole-circuit benches of signoff/balsa.toml take both blocks extracted with capacitance only. The other blocks are schematic with estimated wire loads. Every row not met is listed in signoff/pending.
 
-Each figure below comes from `signoff sim signoff/balsa.toml BENCH --corner tt` on the schematic netlists of this revision (cells/*.sp with estimated wire loads, the kit's typical models, 1.2 V, 27 C).
+The first table gives the rows of the drawn blocks alone, from `signoff run -j 1 signoff/lna_core.toml` and `signoff run -j 1 signoff/tune_bank.toml` on this revision's layout (extracted, IHP SG13G2 kit 0.3.0, Magic 8.3.629, ngspice 45).
 
-| Row | Limit | Typical | Bench |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| s11 (core alone, with resistance) | at most -8 dB | -12.23 dB | -12.85 dB | -12.09 dB | -11.77 dB |
+| tune_range (bank alone) | at least 12 % | 14.26 % | 14.80 % | 14.87 % | 13.66 % |
+
+The second table gives the whole-circuit figures of this revision's work, each with its run and its netlist. The runs marked schematic were made on the schematic netlists before the layout's last changes (the 1.35 pF DC block, the bank's 6 um units and the detector's 20 and 13 finger gains), so they show the design's behaviour but are not the figures of the present netlists. The whole `signoff run signoff/balsa.toml` on the extracted cells prints every row at every corner, in mismatch and with the coil moved, in build/signoff/balsa/spec/table.md.
+
+| Row | Limit | Figure | Run and netlist |
 |---|---|---|---|
-| gain | at least 15 dB | 22.6 dB at code 6 | calibration |
-| nf | at most 4.5 dB | 2.03 dB (M1 gate resistance 2.91 ohm) | noise |
-| s11 | at most -8 dB | -19.1 dB | ac |
-| stability | K above 1 | 10.6 | ac |
-| power | at most 10 mW | 6.00 mW | power |
-| tune_range | at least 12 % | 14.4 % (loaded Q 4.4, tank move with cal_en 0.028 LSB) | tank |
-| function_tt, cal_code | at most 1 LSB | 1 LSB (code 6, least-tilt code 7) | calibration |
-| search_cycles | at most 32 | 30 | calibration |
-| cal_tilt | at most 0.6 dB | 0.13 dB | calibration |
-| cal_code_coil | at most 1 LSB | 1 LSB at coil 0.92 (code 10, least tilt 11) and at 1.08 (code 2, least tilt 3) | calibration |
-| cal_tilt_coil | at most 0.6 dB | 0.22 dB | calibration |
-| mid_tilt (printed) | none | +0.28 dB at code 8 | calibration |
-| detector_step | at least 15 mV | 39.5 mV in the higher gain, chosen at typical (11.6 mV in the lower gain) | detector |
-| iip3 (stretch) | at least -12 dBm | +0.5 dBm at -40 dBm a tone | iip3 |
+| nf | at most 4.5 dB | 2.14 dB (M1 gate 1.29 ohm, source routing 0.85 ohm) | noise, tt, extracted with resistance, by hand |
+| tune_range | at least 12 % | 14.41 % (LSB 40.1 fF, half step 0.512 LSB, loaded Q 4.68, tank move with cal_en 0.028 LSB) | tank, tt, extracted |
+| gain | at least 15 dB | 22.1 dB at code 5 | calibration, tt, schematic |
+| s11, stability | at most -8 dB, K above 1 | -12.5 dB, K 11.3 | ac, tt, schematic |
+| power | at most 10 mW | 5.61 mW (codes 0, 8 and 15 within 5 uW) | power, tt, schematic |
+| cal_code | at most 1 LSB | 1 LSB at tt (code 5, crossing at 5.53) and ff_cold, 0 LSB at ss_hot and ss_cold | calibration, four corners, schematic |
+| cal_code_coil | at most 1 LSB | 0 LSB with the coil at 0.92 and 1.08 | calibration, tt, schematic |
+| cal_tilt | at most 0.6 dB | 0.116 dB worst (ss_cold) | calibration, four corners, schematic |
+| search_cycles | at most 32 | 30 | calibration, tt, schematic |
+| detector_step | at least 15 mV | 19.7 mV worst (ss_hot, higher gain); the lower gain gives 19.65 mV at ss_hot at the first tone level past the range flip | detector, four corners, schematic |
+| offset_step (printed) | budget 0.2 step | -0.056 to -0.077 step | detector, four corners, schematic |
+| wake_ns (printed) | start sampled at 50 ns after a valid supply | 4.1 to 20.5 ns at the four corners | copies of the power deck, schematic |
+| comparator offset | sigma at most 1.5 mV | 1.32, 1.05 and 1.28 mV at 0.2, 0.55 and 0.95 V | strongarm, eight seeds at tt, schematic |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic |
 
-Over the four corners, the eight fixed-seed mismatch samples at typical and the two coil cases, the whole `signoff run signoff/balsa.toml` of this revision (schematic) gave these worst figures: gain 21.0 dB (ss_hot), NF 2.39 dB (ss_hot), S11 -16.3 dB (ss_cold), K 9.9 (ff_cold), tune range 13.95 % (ff_cold), code error 1 LSB everywhere, tilt at the chosen code 0.41 dB (ss_cold) and 0.144 dB in mismatch, and a detector step of 39.5 mV (tt). The rows of the model and the flow are not measured, because those parts are not built yet.
-
-The calibration bench's transient (670 ns with cal_sar co-simulated, trapezoidal steps of 7 ps at most) took 986 s at the typical corner, with three other runs sharing the machine, and its 16-code AC sweep 23 s. The whole sign-off run took 47.7 minutes on 8 cores, with the detector bench at 7 ps steps; its steps are now 10 ps, to bring the run under 45 minutes.
+The whole sign-off run of the schematic-only revision before the layout took 42 minutes on 8 cores. With the extracted cells the calibration and detector transients take longer. A run with the core extracted with resistance was stopped after 32 minutes with its first calibration transients unfinished, which is why balsa.toml takes the core with capacitance only. The time of the present configuration is not recorded here.
 
 ## 2 Ports
 
@@ -67,13 +71,14 @@ The top level `balsa` (cells/balsa.sp) has these ports.
 
 ## 3 Building and testing
 
-The project needs these tools, which its machine provides: ngspice 45 with its XSPICE code models and the Icarus bridge ivlng.so, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools, which its machine provides: ngspice 45 with its XSPICE code models and the Icarus bridge ivlng.so, Icarus Verilog, Yosys, Magic, netgen, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | Does |
 |---|---|
-| `make` | builds the Icarus image of cal_sar (build/rtl/cal_sar.vvp), which d_cosim loads |
-| `make test` | runs the pytest tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make` | builds the Icarus image of cal_sar (build/rtl/cal_sar.vvp), which d_cosim loads, and the GDS of lna_core and tune_bank (build/gds) |
+| `make test` | runs the pytest tests and the kit-rule check on the drawn GDS, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `signoff sim signoff/balsa.toml BENCH --corner tt --samples 0` | runs one bench at one corner while designing |
+| `make crossings` | runs the block benches at the crossings of the specification's ranges, outside CI |
 | `.ci/run` | checks the tools, installs the Python packages if missing, then `make clean`, `make` and `make test` |
 
 ## 4 Layout of the project
@@ -82,10 +87,11 @@ The project needs these tools, which its machine provides: ngspice 45 with its X
 |---|---|
 | cells/ | one SPICE subcircuit a block, balsa.sp at the top with the tank coil |
 | rtl/ | cal_sar.sv |
+| layout/ | the Magic Tcl script of lna_core and tune_bank, its build script, the own kit-rule check, the gate-resistance reader and the layout plots |
 | benches/ | ngspice decks, the command benches' Python, the co-simulation wrapper, the bench board (coils, mixer load, logic buffers) |
-| signoff/ | balsa.toml, the locked balsa.limits.toml, pending |
+| signoff/ | balsa.toml, lna_core.toml, tune_bank.toml, their locked limits files, pending |
 | tests/ | pytest tests of the benches' own measurement code, and their cases |
-| doc/ | design review and failure notes |
+| doc/ | design review, failure notes, the crossings of the ranges and the layout plots |
 
 ## 5 Departures from the plan
 
