@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT  := build/gds/lna_core.gds build/gds/tune_bank.gds
 
-.PHONY: all rtl layout plots test pytest kit_rules signoff crossings clean
+.PHONY: all rtl layout plots test pytest kit_rules signoff crossings detector_sweeps clean
 
 all: rtl layout
 
@@ -57,6 +57,17 @@ crossings: all
 	signoff sim benches/crossings.toml strongarm track_hold env_detector tank ac power \
 	    --corner $(CROSSINGS) -j 2 --out build/crossings > build/crossings.log 2>&1; \
 	status=$$?; cat build/crossings.log build/crossings/spec/table.md; exit $$status
+
+# ------------------------------------------------------------------------------
+# Detector phase and range-flip sweeps, outside CI
+# ------------------------------------------------------------------------------
+# The tone a quarter period later at tt, and the tone level stepped by 0.5 dB
+# until the range step flips at ss_hot and ss_cold (about 20 transients).
+detector_sweeps: all
+	mkdir -p build
+	BALSA_DETECTOR_SWEEPS=1 signoff sim signoff/balsa.toml detector \
+	    --corner tt,ss_hot,ss_cold -j 3 --out build/detector_sweeps > build/detector_sweeps.log 2>&1; \
+	status=$$?; cat build/detector_sweeps.log; exit $$status
 
 clean:
 	rm -rf build

@@ -4,11 +4,12 @@
 .include benches/board.sp
 .include cells/balsa.sp
 .include benches/fixture.sp
+* KLU, because the extracted core's fingers make Sparse the larger cost
+.option klu
 
 * ------------------------------------------------------------------------------
 * Supply, code and the two ports
 * ------------------------------------------------------------------------------
-.param code=0
 vdd     vdd 0 {vdd}
 iref    vdd iref 250u
 vsrc    src 0 dc 0 ac 1
@@ -17,10 +18,11 @@ vport2  p2 0 dc 0 ac 0
 rport2  p2 p2r 50
 cport2  p2r tank 1
 
-vc3     c3i 0 {vdd*floor(code/8)}
-vc2     c2i 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vc1     c1i 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vc0     c0i 0 {vdd*(code-2*floor(code/2))}
+* code 0 to start; the loop below alters them
+vc3     c3i 0 0
+vc2     c2i 0 0
+vc1     c1i 0 0
+vc0     c0i 0 0
 vhs     hsi 0 {vdd}
 vwk     wki 0 0
 * calibration blocks powered down, as while amplifying
@@ -33,13 +35,25 @@ vst     sti 0 0
 vce     cei 0 0
 
 .control
+* only the port vectors: with every node kept, 64 sweeps of the extracted
+* netlist passed 7 GB and the run was killed
+save in src tank vport2#branch
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* the code is set by altering the four code sources, not by alterparam and
+* reset: each reset of the extracted netlist kept about 0.5 GB
+let vsup = @vdd[dc]
 let code = 0
 while code < 16
-  alterparam code = $&code
-  reset
+  let v3 = vsup*floor(code/8)
+  let v2 = vsup*(floor(code/4)-2*floor(code/8))
+  let v1 = vsup*(floor(code/2)-2*floor(code/4))
+  let v0 = vsup*(code-2*floor(code/2))
+  alter vc3 dc = $&v3
+  alter vc2 dc = $&v2
+  alter vc1 dc = $&v1
+  alter vc0 dc = $&v0
   alter vsrc acmag=1
   alter vport2 acmag=0
   ac lin 9 2.40e9 2.48e9

@@ -26,13 +26,29 @@ def cosim(root):
 
 
 def code_sources(prefix="v"):
-    """DC sources that set the four code inputs from the parameter code."""
+    """DC sources that set the four code inputs from the parameter code.
+
+    A sweep over the codes alters them (code_alter_lines) rather than
+    changing code and resetting the extracted netlist.
+    """
     return "\n".join([
         f"{prefix}c3i c3i 0 {{vdd*floor(code/8)}}",
         f"{prefix}c2i c2i 0 {{vdd*(floor(code/4)-2*floor(code/8))}}",
         f"{prefix}c1i c1i 0 {{vdd*(floor(code/2)-2*floor(code/4))}}",
         f"{prefix}c0i c0i 0 {{vdd*(code-2*floor(code/2))}}",
     ])
+
+
+def code_alter_lines(prefix="v", indent="  "):
+    """Control lines that set code_sources to the bits of the vector code,
+    with the supply read from the source vdd."""
+    bits = {"c3i": "floor(code/8)", "c2i": "floor(code/4)-2*floor(code/8)",
+            "c1i": "floor(code/2)-2*floor(code/4)", "c0i": "code-2*floor(code/2)"}
+    lines = []
+    for name, bit in bits.items():
+        lines.append(f"{indent}let level_{name} = @vdd[dc]*({bit})")
+        lines.append(f"{indent}alter {prefix}{name} dc = $&level_{name}")
+    return "\n".join(lines)
 
 
 def run(text, folder, name):
@@ -56,12 +72,17 @@ def run(text, folder, name):
 
 
 def gain_sweep_control(low, high):
-    """Control lines that echo the gain at low, mid-band and high for each code."""
-    return f"""let code = 0
+    """Control lines that echo the gain at low, mid-band and high for each code.
+
+    Only the tank is kept, and the code sources are altered between sweeps:
+    with every vector kept and a reset for each code, the extracted netlist's
+    AC sweep of the ac bench passed 7 GB.
+    """
+    return f"""save tank
+let code = 0
 while code < 16
   set code_now = "$&code"
-  alterparam code = $code_now
-  reset
+{code_alter_lines()}
   ac lin 3 {low} {high}
   let gain = db(v(tank)/0.5)
   let g_low = gain[0]

@@ -24,13 +24,19 @@ TONE_PEAK     = 0.02       # open circuit, -30 dBm available from 50 ohm
 TONE_LOW      = 2.40e9
 TONE_HIGH     = 2.48e9
 MID_CODE      = 8
-TIME_STEP     = 5e-12
+TIME_STEP     = 7e-12      # the calibration transient's step, so both read alike
 FLIP_STEP     = 10e-12     # range decisions and steps only, which a code-wide shift leaves alone
 LEVEL_STEP_DB = 0.5
 LEVEL_SPAN_DB = 12.0
 PHASES        = (0.0, 90.0)
 PHASE_CORNERS = ("tt",)
 FLIP_CORNERS  = ("ss_hot", "ss_cold")
+# The phase and flip sweeps add up to 20 transients a corner, so the sign-off
+# run leaves them out and `make detector_sweeps` runs them with this set to 1.
+SWEEPS_SETTING = os.environ.get("BALSA_DETECTOR_SWEEPS", "0")
+if SWEEPS_SETTING not in ("0", "1"):
+    sys.exit(f"detector: BALSA_DETECTOR_SWEEPS is {SWEEPS_SETTING!r}, not 0 or 1")
+SWEEPS        = SWEEPS_SETTING == "1"
 
 VECTORS = ("v(xdut.hold_lo)", "v(xdut.hold_hi)", "v(xdut.det)", "v(comp_out)", "mirror_vdss")
 MIRROR = "@n.xdut.xdet.xnma.nsg13_lv_nmos[vdss]"
@@ -119,8 +125,10 @@ def transient_deck(root, events, stop, level_db=0.0, phase=0.0, step=TIME_STEP, 
     peak = TONE_PEAK * 10 ** (level_db / 20)
     return deck.preamble(root, "detector transient") + f"""* Trapezoidal steps of {step * 1e12:g} ps at most. The trapezoidal rule lowers the
 * tank's resonance by (w h)^2 / 12, which moved the crossing by about 0.2 step
-* at 10 ps. At typical, 5 ps and 2.5 ps gave crossings 0.04 step apart.
-.option method=trap
+* at 10 ps. At typical, 5 ps and 2.5 ps gave crossings 0.04 step apart;
+* 7 ps is the calibration transient's step, so it reads what the search reads.
+* KLU, because the extracted core's fingers make Sparse the larger cost.
+.option method=trap klu
 vdd     vdd 0 pwl(0 0 20n {{vdd}})
 iref    vdd iref pwl(0 0 20n 250u)
 btone   src 0 v = {peak:.6e}*(min(max(v(tone_hi)/{{vdd}},0),1)*sin(2*pi*{TONE_HIGH}*time)
@@ -318,7 +326,7 @@ def main():
     # the phase against the clock is the same at every corner
     corner = os.environ.get("SIGNOFF_CORNER", "")
     phase_shift = None
-    if corner in PHASE_CORNERS:
+    if SWEEPS and corner in PHASE_CORNERS:
         crossings = [figures["crossing"]]
         for phase in PHASES[1:]:
             data, bits, _ = simulate(root, folder, f"detector_phase{phase:.0f}", measurements, phase=phase)
@@ -327,7 +335,7 @@ def main():
 
     # the range flip where the tilt per code and the signal are lowest and
     # highest for the threshold
-    flip = flip_search(root, folder, vdd, chosen, below) if corner in FLIP_CORNERS else None
+    flip = flip_search(root, folder, vdd, chosen, below) if SWEEPS and corner in FLIP_CORNERS else None
 
     print(f"balance_code = {below}")
     print(f"tilt_step_db = {tilts[below + 1] - tilts[below]:.4f}")

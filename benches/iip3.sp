@@ -4,7 +4,7 @@
 .include benches/board.sp
 .include cells/balsa.sp
 .include benches/fixture.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * ------------------------------------------------------------------------------
 * Supply, mid code and two tones of equal level

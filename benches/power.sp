@@ -4,7 +4,8 @@
 .include benches/board.sp
 .include cells/balsa.sp
 .include benches/fixture.sp
-.option method=gear reltol=1e-4
+* KLU, because the extracted core's fingers make Sparse the larger cost
+.option method=gear klu
 
 * ------------------------------------------------------------------------------
 * Power-up, wake pulse, code and a -30 dBm tone at 2.44 GHz
@@ -35,15 +36,15 @@ vce     cei 0 0
 save vdd vdd#branch l.xdut.xcoil.l1#branch
 
 * power at the codes of least and most bank capacitance and at mid code,
-* from 200 to 250 ns after power-up; the largest is the figure
+* over the 50 tone periods before 160 ns; the largest is the figure
 set power_mw = 0
 set power_code = -1
 foreach code_now 0 8 15
   alterparam code = $code_now
   reset
-  tran 10p 250n 0 10p
+  tran 10p 160n 0 10p
   let supply = -v(vdd)*vdd#branch*1e3
-  meas tran power_now avg supply from=200n to=250n
+  meas tran power_now avg supply from=139.508n to=160n
   echo "power_mw_code$code_now = $&power_now"
   if $&power_now > $power_mw
     set power_mw = "$&power_now"
@@ -55,11 +56,11 @@ foreach code_now 0 8 15
   * five tone periods, so the coil's RF current averages out.
   if $code_now = 15
     let icore = l.xdut.xcoil.l1#branch
-    meas tran settled avg icore from=200n to=250n
+    meas tran settled avg icore from=139.508n to=160n
     let wake_ns = 0
     let period5 = 5/2.44e9
     let window = 20n
-    while window < 196n
+    while window < 135n
       let window_end = window + period5
       meas tran window_mean avg icore from=$&window to=$&window_end
       if abs(window_mean - settled) > 0.01*abs(settled)

@@ -4,6 +4,8 @@
 .include benches/board.sp
 .include cells/balsa.sp
 .include benches/fixture.sp
+* KLU, because the extracted core's fingers make Sparse the larger cost
+.option klu
 
 * ------------------------------------------------------------------------------
 * Supply, code and the probes

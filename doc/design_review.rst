@@ -151,9 +151,11 @@ All three hold for the plan.
      - Mirror gains of 20 and 13 fingers (from 20 and 7), a 7.5 kohm load
        and the threshold at 0.29 vdd, set from the step ratio measured at
        ss_hot (1.3).
-     - The detector bench steps the tone by 0.5 dB until the range flips at
-       ss_hot and ss_cold and prints the lower-gain step at the first
-       flipped level (19.65 mV at ss_hot, 29.1 mV at ss_cold, schematic);
+     - The detector bench, run by ``make detector_sweeps`` outside CI,
+       steps the tone by 0.5 dB until the range flips at ss_hot and ss_cold
+       and prints the lower-gain step at the first flipped level (19.65 mV
+       at ss_hot, 29.1 mV at ss_cold, schematic; 25.1 mV at ss_hot and
+       34.4 mV at ss_cold with the core and bank extracted, commit 41f9c77);
        row detector_step at every corner.
 
 3 Findings from the first landing's runs
@@ -185,11 +187,13 @@ the schematic unless a row says otherwise.
        reading offset of 0.55 to 1.3 steps toward lower codes.
      - high
      - Both holds open with nothing switching within 10 ns (half-cycle
-       schedule), 5 ps steps in the detector bench, the amplifier settled
+       schedule), fine steps in the detector bench, the amplifier settled
        before start (R17).
      - Detector bench offset_step (-0.056 to -0.077 step at the four
-       corners), phase_shift_step (0.006 step at tt), ripple_mv read before
-       each hold opens; logic bench edge times.
+       corners at 5 ps steps, schematic; -0.115 at tt at the calibration
+       transient's 7 ps, extracted), phase_shift_step (0.006 step at tt,
+       schematic, and 0.002 extracted, now in ``make detector_sweeps``),
+       ripple_mv read before each hold opens; logic bench edge times.
    * - R12
      - Mismatch sample 3 chose the lower gain, which gave 11.7 mV a step.
      - high

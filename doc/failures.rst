@@ -408,7 +408,9 @@ Cause
 Fix
    The damping resistor is rsil, whose resistance rises 3.1e-3 per K and so
    takes a smaller share of the loss as the coil's grows. Attempts, loaded Q
-   from the tank bench on the schematic at ss_cold, ff_cold, ss_hot and tt:
+   from the tank bench at ss_cold, ff_cold, ss_hot and tt, on the schematic
+   unless the row says otherwise. The drawn bank adds capacitance, which
+   raises the last row's Q at the cold corners a little:
 
    .. list-table::
       :header-rows: 1
@@ -433,11 +435,17 @@ Fix
         - 4.51
         - 3.98
         - 4.30
-      * - rsil, w 1 um, l 83 um (kept)
-        - Q83_SS_COLD
-        - Q83_FF_COLD
-        - Q83_SS_HOT
-        - Q83_TT
+      * - rsil, w 1 um, l 83 um (kept), drawn core and bank extracted
+          with capacitance only, tank bench of a whole ``signoff run``
+        - 5.14
+        - 4.76
+        - 4.11
+        - 4.49
+
+   The extracted 5.14 at ss_cold is still above the budget's 5. In the same
+   run the search at ss_cold chose the least-tilt code (0 LSB, tilt
+   0.13 dB) and the detector step read 43.2 mV in the lower gain, so the
+   higher Q costs nothing that a row judges; it stays a known departure.
 
 7.4 Search started while the amplifier was waking up
 ----------------------------------------------------
@@ -583,3 +591,46 @@ Fix
    (kept, 14.26% at tt). The unit Q is 32.6 at tt, 45.3 at ff_cold, 25.2 at
    ss_cold and 21.3 at ss_hot, from a single unit in a scratch deck, so
    the branch Q is under 30 at the slow corners.
+
+9 Sign-off run time
+===================
+
+9.1 Whole run past CI's two hours
+---------------------------------
+Symptom
+   With lna_core and tune_bank extracted, `signoff run signoff/balsa.toml`
+   on a clean clone of commit 41f9c77 took 2 h 38 min on 8 cores (the spec
+   check alone 9482 s), and CI stopped at its limit of 2 hours. One
+   calibration transient took 2060 to 2246 s and the detector bench 40 to
+   87 minutes a corner. The ac bench at tt was killed at 7.4 GB, and the
+   power bench at tt did not finish in 30 minutes.
+Cause
+   signoff simulates RF transistors finger by finger, so the extracted core
+   holds 168 non-quasi-static fingers for M1 and M2 where the schematic
+   has 24 instances, and 517 transistors with the bank. Under a profiler,
+   Sparse 1.3 took 46% of a 30 ns slice of the calibration transient and
+   the PSP models 43%. The detector bench also ran its 90-degree phase run
+   at tt and up to 26 range-flip transients at ss_hot and ss_cold, at 5 ps
+   steps. The ac bench kept every vector of 64 sweeps and reset the netlist
+   for each code. The power bench ran three 250 ns transients with gear and
+   reltol 1e-4.
+Fix
+   KLU in every transient and in the ac and tank decks (not in the noise
+   deck, where KLU breaks .noise): the same 30 ns slice took 66 s against
+   202 s, with the same code and tilt in the full runs. The detector bench
+   steps at 7 ps like the calibration transient, and its phase and flip
+   sweeps run by `make detector_sweeps` outside CI. The ac bench saves its
+   four port vectors and alters the code sources between sweeps (77 MB,
+   about 2.5 minutes at tt); the command benches' 16-code sweeps do the
+   same, with the same gains to the last digit. The power bench reads the
+   50 tone periods before 160 ns. Times of this revision's benches at tt,
+   from `signoff sim signoff/balsa.toml BENCH --corner tt` with ten to
+   twelve ngspice runs sharing 8 cores: calibration transient 1886 to
+   1918 s (tt and mismatch samples 1 to 7), detector transient 1836 s,
+   power 21 minutes, ac 2.5 minutes.
+Still open
+   A calibration transient of the extracted cells still takes about
+   23 minutes of one core, so the fourteen calibration runs and the four
+   detector runs set the whole run's time. Fewer and wider fingers in M1
+   and M2, and fewer drawn dummies, would cut the transistor count; the
+   step of 7 ps is kept for its 0.1 step of resonance error.

@@ -1,0 +1,75 @@
+# ==============================================================================
+# test_deck.py  The code sweep's control lines set the right bits
+# ==============================================================================
+
+import math
+import re
+import subprocess
+
+import pytest
+
+import deck
+
+LINE = re.compile(r"let level_(c[0-3]i) = @vdd\[dc\]\*\((.+)\)$")
+
+
+def levels(code, vdd):
+    """Evaluate the let lines of code_alter_lines as ngspice would."""
+    found = {}
+    for line in deck.code_alter_lines().splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            found[match.group(1)] = vdd * eval(match.group(2), {"floor": math.floor, "code": code})
+    return found
+
+
+@pytest.mark.parametrize("code", range(16))
+def test_levels_are_the_bits_of_the_code(code):
+    got = levels(code, 1.08)
+    assert set(got) == {"c3i", "c2i", "c1i", "c0i"}
+    for weight, name in zip((8, 4, 2, 1), ("c3i", "c2i", "c1i", "c0i")):
+        assert got[name] == pytest.approx(1.08 * ((code // weight) % 2))
+
+
+def test_most_significant_bit_first():
+    # code 8 sets c3i alone, code 1 c0i alone: a swapped order fails here
+    assert levels(8, 1.2) == pytest.approx({"c3i": 1.2, "c2i": 0, "c1i": 0, "c0i": 0})
+    assert levels(1, 1.2) == pytest.approx({"c3i": 0, "c2i": 0, "c1i": 0, "c0i": 1.2})
+
+
+def test_every_level_is_altered_on_its_source():
+    lines = deck.code_alter_lines().splitlines()
+    for name in ("c3i", "c2i", "c1i", "c0i"):
+        assert f"  alter v{name} dc = $&level_{name}" in lines
+
+
+def test_sweep_in_ngspice_sets_the_code(tmp_path):
+    """ngspice itself runs the sweep on four resistors and echoes the levels."""
+    text = f"""* code sweep
+.param vdd=1.2 code=0
+vdd vdd 0 {{vdd}}
+{deck.code_sources()}
+r3 c3i 0 1k
+r2 c2i 0 1k
+r1 c1i 0 1k
+r0 c0i 0 1k
+.control
+let code = 0
+while code < 16
+  set code_now = "$&code"
+{deck.code_alter_lines()}
+  op
+  let word = 8*v(c3i)/1.2 + 4*v(c2i)/1.2 + 2*v(c1i)/1.2 + v(c0i)/1.2
+  echo "word_$code_now = $&word"
+  let code = $code_now + 1
+end
+.endc
+.end
+"""
+    path = tmp_path / "sweep.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
+    words = dict(re.findall(r"word_(\d+) = ([-\d.e+]+)", result.stdout))
+    assert len(words) == 16, result.stdout[-2000:]
+    for code, word in words.items():
+        assert float(word) == pytest.approx(int(code), abs=1e-6)

@@ -27,26 +27,31 @@ The first table gives the rows of the drawn blocks alone, from `signoff run -j 1
 | s11 (core alone, with resistance) | at most -8 dB | -12.23 dB | -12.85 dB | -12.09 dB | -11.77 dB |
 | tune_range (bank alone) | at least 12 % | 14.26 % | 14.80 % | 14.87 % | 13.66 % |
 
-The second table gives the whole-circuit figures of this revision's work, each with its run and its netlist. The runs marked schematic were made on the schematic netlists before the layout's last changes (the 1.35 pF DC block, the bank's 6 um units and the detector's 20 and 13 finger gains), so they show the design's behaviour but are not the figures of the present netlists. The whole `signoff run signoff/balsa.toml` on the extracted cells prints every row at every corner, in mismatch and with the coil moved, in build/signoff/balsa/spec/table.md.
+The second table gives each locked row's worst figure over the four corners, the eight mismatch samples and the two coil cases, with lna_core and tune_bank extracted with capacitance only and the other blocks schematic. It comes from the whole `signoff run signoff/balsa.toml` on a clean clone of commit 41f9c77, whose cells and layout are this revision's; the benches have changed since only in solver, time step, length and the vectors they keep. In that run the ac bench at tt was killed at 7.4 GB and the power bench at tt did not finish, so those figures come from this revision's benches at tt (`signoff sim signoff/balsa.toml BENCH --corner tt`), and s11 and K at the other corners from the same 41f9c77 run.
 
-| Row | Limit | Figure | Run and netlist |
-|---|---|---|---|
-| nf | at most 4.5 dB | 2.14 dB (M1 gate 1.29 ohm, source routing 0.85 ohm) | noise, tt, extracted with resistance, by hand |
-| tune_range | at least 12 % | 14.41 % (LSB 40.1 fF, half step 0.512 LSB, loaded Q 4.68, tank move with cal_en 0.028 LSB) | tank, tt, extracted |
-| gain | at least 15 dB | 22.1 dB at code 5 | calibration, tt, schematic |
-| s11, stability | at most -8 dB, K above 1 | -12.5 dB, K 11.3 | ac, tt, schematic |
-| power | at most 10 mW | 5.61 mW (codes 0, 8 and 15 within 5 uW) | power, tt, schematic |
-| cal_code | at most 1 LSB | 1 LSB at tt (code 5, crossing at 5.53) and ff_cold, 0 LSB at ss_hot and ss_cold | calibration, four corners, schematic |
-| cal_code_coil | at most 1 LSB | 0 LSB with the coil at 0.92 and 1.08 | calibration, tt, schematic |
-| cal_tilt | at most 0.6 dB | 0.116 dB worst (ss_cold) | calibration, four corners, schematic |
-| search_cycles | at most 32 | 30 | calibration, tt, schematic |
-| detector_step | at least 15 mV | 19.7 mV worst (ss_hot, higher gain); the lower gain gives 19.65 mV at ss_hot at the first tone level past the range flip | detector, four corners, schematic |
-| offset_step (printed) | budget 0.2 step | -0.056 to -0.077 step | detector, four corners, schematic |
-| wake_ns (printed) | start sampled at 50 ns after a valid supply | 4.1 to 20.5 ns at the four corners | copies of the power deck, schematic |
-| comparator offset | sigma at most 1.5 mV | 1.32, 1.05 and 1.28 mV at 0.2, 0.55 and 0.95 V | strongarm, eight seeds at tt, schematic |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic |
+| Row | Limit | Worst figure | Where | Run and netlist |
+|---|---|---|---|---|
+| gain | at least 15 dB | 20.96 dB (20.96 to 23.41) | ss_hot | calibration, 41f9c77, extracted C |
+| nf | at most 4.5 dB | 2.36 dB (1.62 to 2.36), M1 gate 0.77 ohm | ss_hot | noise, 41f9c77, extracted C |
+| nf with the drawn routing | at most 4.5 dB | 2.14 dB at tt (M1 gate 1.29 ohm, source routing 0.85 ohm) | tt | noise, extracted R and C, by hand |
+| s11 | at most -8 dB | -12.47 dB (-13.26 to -12.47) | ss_cold | ac, 41f9c77 (tt from this revision, -12.95 dB), extracted C |
+| stability | K at least 1 | 8.19 (8.19 to 9.36) | ss_hot | ac, as s11 |
+| power | at most 10 mW | 5.604 mW (codes 0, 8 and 15 within 3 uW) | tt | power, this revision, extracted C |
+| tune_range | at least 12 % | 13.95 % (13.95 to 15.22) | ff_cold | tank, 41f9c77, extracted C |
+| function_tt, cal_code | at most 1 LSB | 0 LSB at every corner | all | calibration, 41f9c77 and this revision at tt, extracted C |
+| cal_tilt | at most 0.6 dB | 0.130 dB | ss_cold | calibration, 41f9c77, extracted C |
+| cal_code_mismatch, cal_tilt_mismatch | 1 LSB, 0.6 dB | 0 LSB in all eight samples, 0.0655 dB | tt sample 7 | calibration, 41f9c77 and this revision, extracted C |
+| cal_code_coil, cal_tilt_coil | 1 LSB, 0.6 dB | 0 LSB, 0.0662 dB | coil 0.92 | calibration, 41f9c77, extracted C |
+| search_cycles | at most 32 | 30 | all | calibration, 41f9c77, extracted C |
+| detector_step | at least 15 mV | 25.29 mV (25.29 to 43.19) | ss_hot | detector, 41f9c77 at 5 ps, extracted C; 27.83 mV at tt at 7 ps, this revision |
+| iip3 (stretch) | at least -12 dBm | 0.62 dBm | tt | iip3, 41f9c77, extracted C |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | logic |
+| comparator_offset_low, _mid, _high (own) | sigma at most 1.5 mV | 1.32, 1.05 and 1.28 mV | tt, 8 seeds | strongarm, 41f9c77, schematic |
+| hold_step_mismatch (own) | at most 1 mV | 0.606 mV | tt sample 4 | track_hold, 41f9c77, schematic |
 
-The whole sign-off run of the schematic-only revision before the layout took 42 minutes on 8 cores. With the extracted cells the calibration and detector transients take longer. A run with the core extracted with resistance was stopped after 32 minutes with its first calibration transients unfinished, which is why balsa.toml takes the core with capacitance only. The time of the present configuration is not recorded here.
+Figures that no row judges, from the same runs: the least-tilt code was 8 at tt, 4 at ss_hot and ss_cold, 13 at ff_cold, 13 with the coil at 0.92 and 4 at 1.08, and the search chose it every time. The detector's offset_step was -0.048 to -0.072 step over the four corners at 5 ps (41f9c77) and -0.115 at tt at 7 ps; wake_ns 20.5 ns at tt (the last window to move by 1% is the one in which wake falls at 40 ns); loaded Q 4.11 to 5.14 (failure notes, 7.3). With the tone stepped until the range flips (`make detector_sweeps`, 41f9c77), the lower gain gave 25.1 mV a step at ss_hot and 34.4 mV at ss_cold.
+
+The whole run of commit 41f9c77 took 2 h 38 min on 8 cores, past CI's two hours. The failure notes (9.1) give the cause and the changes since: KLU, one step of 7 ps, the detector's sweeps outside CI, and lighter ac and power benches. A calibration transient of the extracted cells now takes about 23 minutes of one core, and the run's time is set by its fourteen calibration runs and four detector runs.
 
 ## 2 Ports
 
@@ -79,6 +84,7 @@ The project needs these tools, which its machine provides: ngspice 45 with its X
 | `make test` | runs the pytest tests and the kit-rule check on the drawn GDS, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `signoff sim signoff/balsa.toml BENCH --corner tt --samples 0` | runs one bench at one corner while designing |
 | `make crossings` | runs the block benches at the crossings of the specification's ranges, outside CI |
+| `make detector_sweeps` | runs the detector bench with its phase run at tt and its range-flip search at ss_hot and ss_cold, outside CI |
 | `.ci/run` | checks the tools, installs the Python packages if missing, then `make clean`, `make` and `make test` |
 
 ## 4 Layout of the project
@@ -99,4 +105,4 @@ The detector could not reach 15 mV a step as a bare square-law device on an rppd
 
 The comparator's input pairs are sized for offset (1.05 to 1.32 mV sigma over the input range), which makes its decision at 1 mV of input take up to 5.15 ns (ss_hot) against the plan's 2 ns. Its budget is now a decision within 10 ns, because strobe is high for a whole 20 ns cycle and comp_out is sampled on the edge that ends it.
 
-The amplifier wakes up through a transmission gate across the gate-feed resistor while wake is high, and start is sampled 50 ns after the supply is valid. The DC block is 1.35 pF rather than 3 pF, which centres the input match with the drawn gate wiring. These are recorded in doc/failures.rst.
+The amplifier wakes up through a transmission gate across the gate-feed resistor while wake is high, and start is sampled 50 ns after the supply is valid. The DC block is 1.35 pF rather than 3 pF, which centres the input match with the drawn gate wiring. These are recorded in the failure notes.
