@@ -629,8 +629,9 @@ Fix
    1918 s (tt and mismatch samples 1 to 7), detector transient 1836 s,
    power 21 minutes, ac 2.5 minutes.
 Still open
-   A calibration transient of the extracted cells still takes about
-   23 minutes of one core, so the fourteen calibration runs and the four
-   detector runs set the whole run's time. Fewer and wider fingers in M1
+   A calibration transient of the extracted cells still takes 1618 to
+   1653 s (`.ci/run` of commit 84d3bcb, eight runs sharing 8 cores), so the
+   fourteen calibration runs and the four detector runs set the whole
+   run's time: 82 minutes, against the plan's aim of under 45. Fewer and wider fingers in M1
    and M2, and fewer drawn dummies, would cut the transistor count; the
    step of 7 ps is kept for its 0.1 step of resonance error.

@@ -27,31 +27,31 @@ The first table gives the rows of the drawn blocks alone, from `signoff run -j 1
 | s11 (core alone, with resistance) | at most -8 dB | -12.23 dB | -12.85 dB | -12.09 dB | -11.77 dB |
 | tune_range (bank alone) | at least 12 % | 14.26 % | 14.80 % | 14.87 % | 13.66 % |
 
-The second table gives each locked row's worst figure over the four corners, the eight mismatch samples and the two coil cases, with lna_core and tune_bank extracted with capacitance only and the other blocks schematic. It comes from the whole `signoff run signoff/balsa.toml` on a clean clone of commit 41f9c77, whose cells and layout are this revision's; the benches have changed since only in solver, time step, length and the vectors they keep. In that run the ac bench at tt was killed at 7.4 GB and the power bench at tt did not finish, so those figures come from this revision's benches at tt (`signoff sim signoff/balsa.toml BENCH --corner tt`), and s11 and K at the other corners from the same 41f9c77 run.
+The second table gives each locked row's worst figure over the four corners, the eight mismatch samples and the two coil cases, with lna_core and tune_bank extracted with capacitance only and the other blocks schematic. All of it except the nf row marked by hand comes from `.ci/run` on a clean clone of commit 84d3bcb with an empty HOME (`signoff run signoff/balsa.toml`, verdict SIGNOFF OPEN; kit 0.3.0, ngspice 45), whose circuits, layout and benches are this revision's.
 
-| Row | Limit | Worst figure | Where | Run and netlist |
+| Row | Limit | Worst figure (range) | Where | Netlist |
 |---|---|---|---|---|
-| gain | at least 15 dB | 20.96 dB (20.96 to 23.41) | ss_hot | calibration, 41f9c77, extracted C |
-| nf | at most 4.5 dB | 2.36 dB (1.62 to 2.36), M1 gate 0.77 ohm | ss_hot | noise, 41f9c77, extracted C |
-| nf with the drawn routing | at most 4.5 dB | 2.14 dB at tt (M1 gate 1.29 ohm, source routing 0.85 ohm) | tt | noise, extracted R and C, by hand |
-| s11 | at most -8 dB | -12.47 dB (-13.26 to -12.47) | ss_cold | ac, 41f9c77 (tt from this revision, -12.95 dB), extracted C |
-| stability | K at least 1 | 8.19 (8.19 to 9.36) | ss_hot | ac, as s11 |
-| power | at most 10 mW | 5.604 mW (codes 0, 8 and 15 within 3 uW) | tt | power, this revision, extracted C |
-| tune_range | at least 12 % | 13.95 % (13.95 to 15.22) | ff_cold | tank, 41f9c77, extracted C |
-| function_tt, cal_code | at most 1 LSB | 0 LSB at every corner | all | calibration, 41f9c77 and this revision at tt, extracted C |
-| cal_tilt | at most 0.6 dB | 0.130 dB | ss_cold | calibration, 41f9c77, extracted C |
-| cal_code_mismatch, cal_tilt_mismatch | 1 LSB, 0.6 dB | 0 LSB in all eight samples, 0.0655 dB | tt sample 7 | calibration, 41f9c77 and this revision, extracted C |
-| cal_code_coil, cal_tilt_coil | 1 LSB, 0.6 dB | 0 LSB, 0.0662 dB | coil 0.92 | calibration, 41f9c77, extracted C |
-| search_cycles | at most 32 | 30 | all | calibration, 41f9c77, extracted C |
-| detector_step | at least 15 mV | 25.29 mV (25.29 to 43.19) | ss_hot | detector, 41f9c77 at 5 ps, extracted C; 27.83 mV at tt at 7 ps, this revision |
-| iip3 (stretch) | at least -12 dBm | 0.62 dBm | tt | iip3, 41f9c77, extracted C |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | logic |
-| comparator_offset_low, _mid, _high (own) | sigma at most 1.5 mV | 1.32, 1.05 and 1.28 mV | tt, 8 seeds | strongarm, 41f9c77, schematic |
-| hold_step_mismatch (own) | at most 1 mV | 0.606 mV | tt sample 4 | track_hold, 41f9c77, schematic |
+| gain | at least 15 dB | 20.96 dB (20.96 to 23.41) | ss_hot | extracted C |
+| nf | at most 4.5 dB | 2.36 dB (1.62 to 2.36), M1 gate 0.77 ohm | ss_hot | extracted C |
+| nf with the drawn routing | at most 4.5 dB | 2.14 dB (M1 gate 1.29 ohm, source routing 0.85 ohm) | tt | extracted R and C, noise deck by hand |
+| s11 | at most -8 dB | -12.47 dB (-13.26 to -12.47) | ss_cold | extracted C |
+| stability | K at least 1 | 8.19 (8.19 to 9.36) | ss_hot | extracted C |
+| power | at most 10 mW | 5.604 mW (codes 0, 8 and 15 within 3 uW) | tt | extracted C |
+| tune_range | at least 12 % | 13.95 % (13.95 to 15.22) | ff_cold | extracted C |
+| function_tt, cal_code | at most 1 LSB | 0 LSB at every corner | all | extracted C |
+| cal_tilt | at most 0.6 dB | 0.130 dB (0.017 to 0.130) | ss_cold | extracted C |
+| cal_code_mismatch, cal_tilt_mismatch | 1 LSB, 0.6 dB | 0 LSB in all eight samples, 0.0655 dB | tt sample 7 | extracted C |
+| cal_code_coil, cal_tilt_coil | 1 LSB, 0.6 dB | 0 LSB, 0.0662 dB | coil 0.92 | extracted C |
+| search_cycles | at most 32 | 30 | all | extracted C |
+| detector_step | at least 15 mV | 25.37 mV (25.37 to 43.43) | ss_hot | extracted C |
+| iip3 (stretch) | at least -12 dBm | 0.62 dBm | tt | extracted C |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL in Icarus |
+| comparator_offset_low, _mid, _high (own) | sigma at most 1.5 mV | 1.32, 1.05 and 1.28 mV | tt, 8 seeds | schematic |
+| hold_step_mismatch (own) | at most 1 mV | 0.606 mV | tt sample 4 | schematic |
 
-Figures that no row judges, from the same runs: the least-tilt code was 8 at tt, 4 at ss_hot and ss_cold, 13 at ff_cold, 13 with the coil at 0.92 and 4 at 1.08, and the search chose it every time. The detector's offset_step was -0.048 to -0.072 step over the four corners at 5 ps (41f9c77) and -0.115 at tt at 7 ps; wake_ns 20.5 ns at tt (the last window to move by 1% is the one in which wake falls at 40 ns); loaded Q 4.11 to 5.14 (failure notes, 7.3). With the tone stepped until the range flips (`make detector_sweeps`, 41f9c77), the lower gain gave 25.1 mV a step at ss_hot and 34.4 mV at ss_cold.
+Figures that no row judges, from the same run: the least-tilt code was 8 at tt, 4 at ss_hot and ss_cold, 13 at ff_cold, 13 with the coil at 0.92 and 4 at 1.08, and the search chose it every time. The detector's offset_step was -0.089 to -0.129 step over the four corners, and the step in the gain not chosen 15.7 mV (ss_cold, higher gain) to 25.9 mV; wake_ns 20.5 ns at tt (the last window to move by 1% is the one in which wake falls at 40 ns); loaded Q 4.11 to 5.14 (failure notes, 7.3). With the tone stepped until the range flips (`make detector_sweeps`, run inside the sign-off run of commit 41f9c77 at 5 ps steps), the lower gain gave 25.1 mV a step at ss_hot and 34.4 mV at ss_cold.
 
-The whole run of commit 41f9c77 took 2 h 38 min on 8 cores, past CI's two hours. The failure notes (9.1) give the cause and the changes since: KLU, one step of 7 ps, the detector's sweeps outside CI, and lighter ac and power benches. A calibration transient of the extracted cells now takes about 23 minutes of one core, and the run's time is set by its fourteen calibration runs and four detector runs.
+That `.ci/run` took 82 minutes on 8 cores, of which the balsa spec check took 4920 s; one calibration transient took 1618 to 1653 s at the four corners and its 16-code AC sweep about 100 s. The run of commit 41f9c77 had taken 2 h 38 min, past CI's two hours; the failure notes (9.1) give the cause and the changes since (KLU, one step of 7 ps, the detector's sweeps outside CI, lighter ac and power benches). The plan's aim of under 45 minutes is not met: the fourteen calibration runs and four detector runs of about 27 minutes each make three waves on 8 cores.
 
 ## 2 Ports
 
