@@ -62,7 +62,7 @@ crossings: all
 # Detector phase and range-flip sweeps, outside CI
 # ------------------------------------------------------------------------------
 # The tone a quarter period later at tt, and the tone level stepped by 0.5 dB
-# until the range step flips at ss_hot and ss_cold (about 20 transients).
+# until the range step flips at ss_hot and ss_cold (up to 26 transients each).
 detector_sweeps: all
 	mkdir -p build
 	BALSA_DETECTOR_SWEEPS=1 signoff sim signoff/balsa.toml detector \

@@ -95,9 +95,9 @@ def transient_deck(root, devices):
 * Trapezoidal steps of 7 ps at most: gear at 10 ps moved the tank's
 * resonance in the transient by a code against the AC sweep, and on a lone
 * RLC tank 7 ps leaves 0.02 dB of tilt error. The default
-* reltol is kept, because 1e-4 made the run 2.6 times slower. KLU solves
-* the extracted core's finger-by-finger matrix in a third of Sparse's time,
-* which took half of each step.
+* reltol is kept, because 1e-4 made the run 2.6 times slower. KLU, because
+* Sparse took 46% of each step on the extracted core's fingers; a 60 ns
+* slice took 136 s with KLU against 202 s.
 .option method=trap klu
 
 * supply and bias reference ramp up from zero together, with the wake pulse

@@ -31,12 +31,19 @@ LEVEL_SPAN_DB = 12.0
 PHASES        = (0.0, 90.0)
 PHASE_CORNERS = ("tt",)
 FLIP_CORNERS  = ("ss_hot", "ss_cold")
-# The phase and flip sweeps add up to 20 transients a corner, so the sign-off
-# run leaves them out and `make detector_sweeps` runs them with this set to 1.
-SWEEPS_SETTING = os.environ.get("BALSA_DETECTOR_SWEEPS", "0")
-if SWEEPS_SETTING not in ("0", "1"):
-    sys.exit(f"detector: BALSA_DETECTOR_SWEEPS is {SWEEPS_SETTING!r}, not 0 or 1")
-SWEEPS        = SWEEPS_SETTING == "1"
+# The phase run adds one transient at tt and the flip search up to 26 at
+# ss_hot and ss_cold, so the sign-off run leaves them out and
+# `make detector_sweeps` runs them with BALSA_DETECTOR_SWEEPS set to 1.
+SWEEPS_VARIABLE = "BALSA_DETECTOR_SWEEPS"
+
+
+def sweeps_wanted():
+    """True when the phase and flip sweeps are asked for; a value other
+    than 0 or 1 is an error."""
+    setting = os.environ.get(SWEEPS_VARIABLE, "0")
+    if setting not in ("0", "1"):
+        raise measure.MeasureError(f"{SWEEPS_VARIABLE} is {setting!r}, not 0 or 1")
+    return setting == "1"
 
 VECTORS = ("v(xdut.hold_lo)", "v(xdut.hold_hi)", "v(xdut.det)", "v(comp_out)", "mirror_vdss")
 MIRROR = "@n.xdut.xdet.xnma.nsg13_lv_nmos[vdss]"
@@ -307,6 +314,7 @@ def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    sweeps = sweeps_wanted()
 
     # AC tilt and its crossing
     log = deck.run(ac_deck(root), folder, "detector_ac")
@@ -326,7 +334,7 @@ def main():
     # the phase against the clock is the same at every corner
     corner = os.environ.get("SIGNOFF_CORNER", "")
     phase_shift = None
-    if SWEEPS and corner in PHASE_CORNERS:
+    if sweeps and corner in PHASE_CORNERS:
         crossings = [figures["crossing"]]
         for phase in PHASES[1:]:
             data, bits, _ = simulate(root, folder, f"detector_phase{phase:.0f}", measurements, phase=phase)
@@ -335,7 +343,7 @@ def main():
 
     # the range flip where the tilt per code and the signal are lowest and
     # highest for the threshold
-    flip = flip_search(root, folder, vdd, chosen, below) if SWEEPS and corner in FLIP_CORNERS else None
+    flip = flip_search(root, folder, vdd, chosen, below) if sweeps and corner in FLIP_CORNERS else None
 
     print(f"balance_code = {below}")
     print(f"tilt_step_db = {tilts[below + 1] - tilts[below]:.4f}")

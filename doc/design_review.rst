@@ -190,8 +190,8 @@ the schematic unless a row says otherwise.
        schedule), fine steps in the detector bench, the amplifier settled
        before start (R17).
      - Detector bench offset_step (-0.056 to -0.077 step at the four
-       corners at 5 ps steps, schematic; -0.115 at tt at the calibration
-       transient's 7 ps, extracted), phase_shift_step (0.006 step at tt,
+       corners at 5 ps steps, schematic; -0.089 to -0.129 at the
+       calibration transient's 7 ps, extracted), phase_shift_step (0.006 step at tt,
        schematic, and 0.002 extracted, now in ``make detector_sweeps``),
        ripple_mv read before each hold opens; logic bench edge times.
    * - R12

@@ -616,8 +616,9 @@ Cause
    reltol 1e-4.
 Fix
    KLU in every transient and in the ac and tank decks (not in the noise
-   deck, where KLU breaks .noise): the same 30 ns slice took 66 s against
-   202 s, with the same code and tilt in the full runs. The detector bench
+   deck, where KLU breaks .noise): the first 60 ns of the calibration
+   transient took 136 s against 202 s, three runs side by side, with the
+   same code and tilt in the full runs. The detector bench
    steps at 7 ps like the calibration transient, and its phase and flip
    sweeps run by `make detector_sweeps` outside CI. The ac bench saves its
    four port vectors and alters the code sources between sweeps (77 MB,
@@ -632,6 +633,7 @@ Still open
    A calibration transient of the extracted cells still takes 1618 to
    1653 s (`.ci/run` of commit 84d3bcb, eight runs sharing 8 cores), so the
    fourteen calibration runs and the four detector runs set the whole
-   run's time: 82 minutes, against the plan's aim of under 45. Fewer and wider fingers in M1
-   and M2, and fewer drawn dummies, would cut the transistor count; the
-   step of 7 ps is kept for its 0.1 step of resonance error.
+   run's time: 82 minutes, against the plan's aim of under 45. Fewer and
+   wider fingers in M1 and M2, and fewer drawn dummies, would cut the
+   transistor count; the step of 7 ps is kept for its 0.1 step of
+   resonance error.

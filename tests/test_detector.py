@@ -211,3 +211,23 @@ def test_flip_search_without_a_flip_fails(monkeypatch):
     fake_flip_runs(monkeypatch, 40.0)
     with pytest.raises(MeasureError):
         detector.flip_search(None, None, 1.2, 0, 6)
+
+
+# ------------------------------------------------------------------------------
+# Sweep setting
+# ------------------------------------------------------------------------------
+
+def test_sweeps_off_unless_asked(monkeypatch):
+    monkeypatch.delenv(detector.SWEEPS_VARIABLE, raising=False)
+    assert detector.sweeps_wanted() is False
+    monkeypatch.setenv(detector.SWEEPS_VARIABLE, "0")
+    assert detector.sweeps_wanted() is False
+    monkeypatch.setenv(detector.SWEEPS_VARIABLE, "1")
+    assert detector.sweeps_wanted() is True
+
+
+@pytest.mark.parametrize("value", ["yes", "", "2", " 1"])
+def test_garbled_sweep_setting_fails(monkeypatch, value):
+    monkeypatch.setenv(detector.SWEEPS_VARIABLE, value)
+    with pytest.raises(MeasureError):
+        detector.sweeps_wanted()
