@@ -7,10 +7,12 @@
 * ------------------------------------------------------------------------------
 * Input DC block and gate feed
 * ------------------------------------------------------------------------------
-* 30 um square is 1.35 pF, 48 ohm at 2.44 GHz. It cancels what the drawn
+* 40 um square is 2.4 pF, 27 ohm at 2.44 GHz. It cancels what the drawn
 * gate wiring and the bypass switches add to Cgs, which with 3 pF put the
-* input resonance near 2.24 GHz and s11 at -8 dB.
-xcblock rf_in gate cap_cmim w=30u l=30u
+* input resonance near 2.24 GHz and s11 at -8 dB. With 7-finger units it
+* was 30 um (1.35 pF); the 2-finger units' shorter gate strap and fewer
+* finger ends left the extracted input at 35.8 - j20 ohm with it.
+xcblock rf_in gate cap_cmim w=40u l=40u
 * 10 kohm keeps the feed's noise current far below the 50 ohm source's
 xrfeed  iref gate vss rppd w=0.5u l=18u
 
@@ -25,53 +27,60 @@ xrfeed  iref gate vss rppd w=0.5u l=18u
 * 6.4 mV and the core current took 80 ns to return within 1%.
 xwkp    wake_b wake vdd vdd sg13_lv_pmos w=2u l=0.13u
 xwkn    wake_b wake vss vss sg13_lv_nmos w=1u l=0.13u
-xbypn   iref wake gate vss sg13_lv_nmos w=50u l=0.13u ng=10
-xbypp   iref wake_b gate vdd sg13_lv_pmos w=60u l=0.13u ng=12
+* 10 um fingers, as the gates move once at wake-up and their resistance
+* does not matter; the drawn junction on the gate net stays as it was.
+xbypn   iref wake gate vss sg13_lv_nmos w=50u l=0.13u ng=5
+xbypp   iref wake_b gate vdd sg13_lv_pmos w=60u l=0.13u ng=6
 
 * ------------------------------------------------------------------------------
 * Bias mirror, 1:16 with M1
 * ------------------------------------------------------------------------------
 * one M1 unit, so iref of 250 uA sets about 4 mA in M1
-xmb     iref iref vss vss sg13_lv_nmos w=17.5u l=0.13u ng=7
+xmb     iref iref vss vss sg13_lv_nmos w=17.5u l=0.13u ng=2
 * 0.6 pF shorts the feed resistor's far end at RF
 xcbias  iref vss cap_cmim w=20u l=20u
 
 * ------------------------------------------------------------------------------
 * M1, 16 units of 17.5 um
 * ------------------------------------------------------------------------------
-* RGO adds 40 ohm per instance whatever its fingers, so 16 instances give
-* about 2.9 ohm of gate resistance; 280 um at 4 mA is the power-constrained
-* optimum near Cgs of 0.3 pF
-xm1_00  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_01  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_02  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_03  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_04  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_05  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_06  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_07  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_08  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_09  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_10  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_11  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_12  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_13  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_14  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm1_15  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+* RGO adds 40 ohm per instance whatever its fingers, so the 16 instances
+* here give about 2.9 ohm of gate resistance. Drawn, each finger is its own
+* rf instance, and two 8.75 um fingers a unit read 2.2 ohm in the noise
+* bench at tt (0.8 ohm with seven of 2.5 um). The sign-off transients then
+* evaluate 48 rf fingers in M1 and M2 instead of 168. Drain1 on the middle
+* strip keeps the drawn drain junction to one strip a unit.
+* 280 um at 4 mA is the power-constrained optimum near Cgs of 0.3 pF.
+xm1_00  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_01  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_02  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_03  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_04  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_05  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_06  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_07  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_08  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_09  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_10  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_11  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_12  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_13  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_14  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm1_15  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
 
 * ------------------------------------------------------------------------------
 * M2 cascode, half of M1
 * ------------------------------------------------------------------------------
 * 140 um keeps the pole at drain1 above 10 GHz and M2 saturated with
-* 0.25 V of tank swing at 1.08 V
-xm2_0   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm2_1   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm2_2   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm2_3   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm2_4   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm2_5   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm2_6   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
-xm2_7   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=7 rfmode=1
+* 0.25 V of tank swing at 1.08 V; two fingers a unit like M1, the tank on
+* the middle strip to keep its junction small
+xm2_0   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_1   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_2   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_3   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_4   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_5   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_6   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_7   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
 
 * ------------------------------------------------------------------------------
 * Cascode gate and supply decoupling

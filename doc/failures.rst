@@ -560,7 +560,9 @@ Cause
 Fix
    The DC block is 1.35 pF (30 um square, four 15 um plates) rather than
    3 pF, which moves the resonance back into the band. The sweep was made
-   by editing the block's size in the extracted netlist.
+   by editing the block's size in the extracted netlist. Since the units
+   have two fingers (note 9.2) the block is 2.4 pF (40 um, four 20 um
+   plates).
 
 8.6 Resistive and capacitive extraction disagreeing by 4 dB
 -----------------------------------------------------------
@@ -629,11 +631,48 @@ Fix
    twelve ngspice runs sharing 8 cores: calibration transient 1886 to
    1918 s (tt and mismatch samples 1 to 7), detector transient 1836 s,
    power 21 minutes, ac 2.5 minutes.
-Still open
-   A calibration transient of the extracted cells still takes 1618 to
+Still open then
+   A calibration transient of the extracted cells still took 1618 to
    1653 s (`.ci/run` of commit 84d3bcb, eight runs sharing 8 cores), so the
    fourteen calibration runs and the four detector runs set the whole
-   run's time: 82 minutes, against the plan's aim of under 45. Fewer and
-   wider fingers in M1 and M2, and fewer drawn dummies, would cut the
-   transistor count; the step of 7 ps is kept for its 0.1 step of
-   resonance error.
+   run's time: 82 minutes, against the plan's aim of under 45. The step of
+   7 ps is kept for its 0.1 step of resonance error. Note 9.2 takes the
+   transistor count down.
+
+9.2 Fingers that the sign-off run evaluates one by one
+------------------------------------------------------
+Symptom
+   The 82 minutes of note 9.1.
+Cause
+   A 30 ns slice of the calibration transient at tt, with one kind of
+   device taken out of the extracted cells at a time (five runs side by
+   side, 73 s whole): the 168 rf fingers of M1 and M2 cost about 0.24 s
+   each (half of them out saved 20 s), the 134 bank transistors 20 s, the
+   28 dummy fingers 6 s, and everything else, the schematic detector,
+   holds and comparator included, about 7 s.
+Fix
+   Fewer, longer fingers wherever the finger length does not cost the
+   design. M1, M2 and the mirror are 16, 8 and 1 units of 17.5 um in two
+   8.75 um fingers (from seven of 2.5 um), with the drain on the middle
+   strip; M1's extracted gate resistance is 2.17 ohm against 0.77 ohm
+   (noise bench at tt), and nf at tt 1.96 dB. The bank's switches are two
+   9 um fingers (from eight of 2.25 um; the half-step switch two of
+   4.5 um), and the start-up bypass five and six 10 um fingers (from ten
+   and twelve of 5 um); their gates are static, and the drawn junction on
+   the unit node and on the gate net stays as it was. The extracted
+   transistors went from 361 in core and bank to 151, and the same 30 ns
+   slice from 63.6 s to 33.2 s, three runs side by side, before the
+   bypass was changed.
+Attempts on the way
+   With the 2-finger units and the 30 um DC block, lna_core.toml gave s11
+   of -9.50 dB at tt and -8.67 dB at ff_cold (extracted with resistance):
+   the input was 35.8 - j20 ohm at 2.44 GHz against 31.0 + j1.2 ohm, as
+   the shorter gate strap and the 32 finger ends carry less capacitance.
+   A 40 um block (2.4 pF) gives -14.5 to -15.7 dB. Four 4.5 um switch
+   fingers first: the bank passed, and a calibration run at tt with all
+   its samples and coils chose the least-tilt code in all eleven, with
+   transients of about 13.5 minutes, eleven runs on 8 cores. Going to two
+   fingers, the resistor row first overlapped the taller switch rows
+   (KLayout Rppd.c, LVS and a 10% range); the row now moves down with the
+   finger length.
+

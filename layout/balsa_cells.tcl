@@ -231,15 +231,20 @@ load lna_core
 box values 0 0 0 0
 
 # ------------------------------------------------------------------------------
-# Rows of 7-finger units
+# Rows of 2-finger units
 # ------------------------------------------------------------------------------
 # Row M1: dummy, 8 M1, Mb, 8 M1, dummy, so the mirror sits at the row's
-# centre. Row M2: dummy, 8 M2, dummy. 2.5 um fingers, 5 um unit pitch.
+# centre. Row M2: dummy, 8 M2, dummy. 8.75 um fingers, 5 um unit pitch. In
+# M1 and M2 the middle strip is the drain (drain1 in M1, tank in M2) and the
+# outer strips the source, so the drawn drain junction is one strip a unit.
+# Everything above a row moves up with the finger's half height beyond the
+# 1.25 um that the rows were first drawn for (grow).
 set unit_pitch   5.0
-set unit_nf      7
-set unit_finger  2.5
+set unit_nf      2
+set unit_finger  8.75
+set grow         [expr {$unit_finger / 2.0 - 1.25}]
 set row_m1_y     0.0
-set row_m2_y    12.0
+set row_m2_y     [expr {12.0 + 2 * $grow}]
 set row_m1 {dummy m1 m1 m1 m1 m1 m1 m1 m1 mb m1 m1 m1 m1 m1 m1 m1 m1 dummy}
 set row_m2 {dummy m2 m2 m2 m2 m2 m2 m2 m2 dummy}
 
@@ -247,10 +252,12 @@ set row_m2 {dummy m2 m2 m2 m2 m2 m2 m2 m2 dummy}
 set track_drain  {0.45 1.0}
 set track_source {-1.0 -0.45}
 set track_mid    {-0.2 0.2}
-set track_gate   -1.47
+set track_gate   [expr {-($unit_finger / 2.0 + $bar_offset)}]
 
 proc unit_row {prefix y roles} {
-    global unit_pitch unit_nf unit_finger track_drain track_source track_mid track_gate bar_offset bar_half
+    global unit_pitch unit_nf unit_finger track_drain track_source track_mid track_gate bar_offset bar_half finger_pitch
+    set half_x [expr {$unit_nf / 2.0 * $finger_pitch + 0.1}]
+    set half_y [expr {$unit_finger / 2.0 + $bar_offset + $bar_half}]
     set index 0
     foreach role $roles {
         set x [expr {2.5 + $index * $unit_pitch}]
@@ -259,8 +266,8 @@ proc unit_row {prefix y roles} {
         switch $role {
             dummy {
                 # every terminal shorted on Metal2, then Metal1 to the tie below
-                rect metal2 [expr {$x - 1.885}] [expr {$y - 1.615}] [expr {$x + 1.885}] [expr {$y + 1.615}]
-                rect metal1 [expr {$x - 1.0}] [expr {$y - 3.0}] [expr {$x + 1.0}] [expr {$y - 1.4}]
+                rect metal2 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+                rect metal1 [expr {$x - 1.0}] [expr {$y - $half_y - 1.385}] [expr {$x + 1.0}] [expr {$y - $half_y + 0.215}]
             }
             mb {
                 # diode connection on Metal2: the top bar is carried over
@@ -273,13 +280,15 @@ proc unit_row {prefix y roles} {
                     rect metal2 [expr {$sx - 0.1}] [expr {$y + 1.0}] [expr {$sx + 0.1}] $bar_y
                 }
                 strap $x $y $unit_nf 1 [expr {$y + [lindex $track_mid 0]}] [expr {$y + [lindex $track_mid 1]}]
+                # the source strap reaches left to the drop to the tie
+                rect metal3 [expr {$x - 1.15}] [expr {$y + [lindex $track_mid 0]}] $x [expr {$y + [lindex $track_mid 1]}]
                 gate_via $x $y $unit_finger 1
             }
             default {
-                strap $x $y $unit_nf 0 [expr {$y + [lindex $track_drain 0]}] [expr {$y + [lindex $track_drain 1]}]
-                strap $x $y $unit_nf 1 [expr {$y + [lindex $track_source 0]}] [expr {$y + [lindex $track_source 1]}]
-                # a row of Via2 cuts along the bar, as each cut is 9 ohm
-                gate_via $x $y $unit_finger -1 2.4
+                strap $x $y $unit_nf 1 [expr {$y + [lindex $track_drain 0]}] [expr {$y + [lindex $track_drain 1]}]
+                strap $x $y $unit_nf 0 [expr {$y + [lindex $track_source 0]}] [expr {$y + [lindex $track_source 1]}]
+                # as many Via2 cuts along the bar as it holds, as each cut is 9 ohm
+                gate_via $x $y $unit_finger -1 [expr {$unit_nf * $finger_pitch - 0.2}]
             }
         }
         incr index
@@ -299,15 +308,15 @@ row_track $row_m1_y $track_drain  $m1_x1 100.5
 row_track $row_m1_y $track_source $m1_x1 $m1_x2
 hwire metal3 [expr {$row_m1_y + $track_gate}] [expr {-6.0}] [expr {$m1_x2 + 1.8}] 0.3
 # M1's gate track widens under the row into the strap of the DC block
-set gate_strap {-2.4 -1.32}
+set gate_strap [list [expr {$track_gate - 0.93}] [expr {$track_gate + 0.15}]]
 rect metal3 [expr {$m1_x1 - 1.9}] [expr {$row_m1_y + [lindex $gate_strap 0]}] [expr {$m1_x2 + 1.9}] [expr {$row_m1_y + [lindex $gate_strap 1]}]
 row_track $row_m2_y $track_drain  $m2_x1 148.0
 row_track $row_m2_y $track_source $m2_x1 100.5
 hwire metal3 [expr {$row_m2_y + $track_gate}] [expr {-10.0}] [expr {$m2_x2 + 1.8}] 0.3
 
 # substrate ties below, between and above the rows
-set tap_y {-3.0 9.0 15.6}
-foreach ty $tap_y { tap_strip -0.5 [expr {$ty > 10 ? 50.5 : 95.5}] $ty }
+set tap_y [list [expr {-3.0 - $grow}] [expr {9.0 + $grow}] [expr {15.6 + 3 * $grow}]]
+foreach ty $tap_y tap_end {95.5 95.5 50.5} { tap_strip -0.5 $tap_end $ty }
 foreach ty $tap_y { rect metal1 -14.5 [expr {$ty - 0.2}] 0.0 [expr {$ty + 0.2}] }
 
 # ------------------------------------------------------------------------------
@@ -315,12 +324,12 @@ foreach ty $tap_y { rect metal1 -14.5 [expr {$ty - 0.2}] 0.0 [expr {$ty + 0.2}] 
 # ------------------------------------------------------------------------------
 set bus_x1 -50.0
 set bus_x2 148.0
-set bus(gate)    20.0
-set bus(iref)    21.2
-set bus(vdd)     22.4
-set bus(vss)     23.6
-set bus(wake)    24.8
-set bus(wake_b)  26.0
+set bus(gate)    [expr {20.0 + 3 * $grow}]
+set bus(iref)    [expr {21.2 + 3 * $grow}]
+set bus(vdd)     [expr {22.4 + 3 * $grow}]
+set bus(vss)     [expr {23.6 + 3 * $grow}]
+set bus(wake)    [expr {24.8 + 3 * $grow}]
+set bus(wake_b)  [expr {26.0 + 3 * $grow}]
 # each bus ends at its last tap, to keep gate and iref short
 set bus_end(gate)   2.0
 set bus_end(iref)   50.0
@@ -355,36 +364,37 @@ for {set unit 1} {$unit <= 8} {incr unit} {
 
 # mirror: drain and gate up to iref, source down to the tie
 set mb_x 47.5
-drop [expr {$mb_x + 1.2}] [expr {$row_m1_y + 1.47}] $bus(iref)
-hwire metal3 [expr {$row_m1_y + 1.47}] $mb_x [expr {$mb_x + 1.2}] 0.3
+drop [expr {$mb_x + 1.2}] [expr {$row_m1_y - $track_gate}] $bus(iref)
+hwire metal3 [expr {$row_m1_y - $track_gate}] $mb_x [expr {$mb_x + 1.2}] 0.3
 drop [expr {$mb_x - 1.0}] $row_m1_y [lindex $tap_y 0] 0.4
 stack 1 3 [expr {$mb_x - 1.0}] [lindex $tap_y 0]
 
 # ------------------------------------------------------------------------------
 # Wake inverter and start-up bypass
 # ------------------------------------------------------------------------------
-set dev_y 36.0
+set dev_y [expr {38.5 + 3 * $grow}]   ;# 2.5 up for the bypass's 10 um fingers
 mos sg13_lv_pmos xwkp -46.0 $dev_y 1 2.0 1
 mos_drops -46.0 $dev_y 1 2.0 $bus(wake_b) $bus(wake) $bus(vdd) $bus(vdd)
 mos sg13_lv_nmos xwkn -40.0 $dev_y 1 1.0 1
 mos_drops -40.0 $dev_y 1 1.0 $bus(wake_b) $bus(wake) $bus(vss) $bus(vss)
-mos sg13_lv_nmos xbypn -32.0 $dev_y 10 5.0 1
-mos_drops -32.0 $dev_y 10 5.0 $bus(iref) $bus(wake) $bus(gate) $bus(vss)
-mos sg13_lv_pmos xbypp -20.0 $dev_y 12 5.0 1
-mos_drops -20.0 $dev_y 12 5.0 $bus(iref) $bus(wake_b) $bus(gate) $bus(vdd)
+mos sg13_lv_nmos xbypn -32.0 $dev_y 5 10.0 1
+mos_drops -32.0 $dev_y 5 10.0 $bus(iref) $bus(wake) $bus(gate) $bus(vss)
+mos sg13_lv_pmos xbypp -20.0 $dev_y 6 10.0 1
+mos_drops -20.0 $dev_y 6 10.0 $bus(iref) $bus(wake_b) $bus(gate) $bus(vdd)
 
 # ------------------------------------------------------------------------------
 # Gate feed
 # ------------------------------------------------------------------------------
 set rfeed_x 0.0
 set rfeed_l 18.0
-place rppd xrfeed $rfeed_x 45.0 w 0.5 l $rfeed_l bar 0
-set r1_y [res_terminal $rfeed_x 45.0 $rfeed_l 1]
-set r2_y [res_terminal $rfeed_x 45.0 $rfeed_l -1]
+set rfeed_y [expr {45.0 + 3 * $grow}]
+place rppd xrfeed $rfeed_x $rfeed_y w 0.5 l $rfeed_l bar 0
+set r1_y [res_terminal $rfeed_x $rfeed_y $rfeed_l 1]
+set r2_y [res_terminal $rfeed_x $rfeed_y $rfeed_l -1]
 hwire metal3 $r1_y $rfeed_x [expr {$rfeed_x + 1.5}] 0.4
 drop [expr {$rfeed_x + 1.5}] $r1_y $bus(iref)
 drop $rfeed_x $r2_y $bus(gate)
-drop [res_ring_tie $rfeed_x 45.0 0.5 3] 45.0 $bus(vss)
+drop [res_ring_tie $rfeed_x $rfeed_y 0.5 3] $rfeed_y $bus(vss)
 
 # ------------------------------------------------------------------------------
 # Bias and supply capacitors
@@ -394,20 +404,20 @@ proc cap_drops {pads top_bus bottom_bus} {
     if {$top_bus ne {}} { via 3 $tx $ty; drop $tx $ty $top_bus }
     if {$bottom_bus ne {}} { via 3 $bx $by; drop $bx $by $bottom_bus }
 }
-set pads [cap xcbias 25.0 52.0 r w 20 l 20]
+set pads [cap xcbias 25.0 [expr {52.0 + 3 * $grow}] r w 20 l 20]
 cap_drops $pads $bus(iref) $bus(vss)
-set pads [cap xcdec 66.0 57.0 r w 30 l 30]
+set pads [cap xcdec 66.0 [expr {57.0 + 3 * $grow}] r w 30 l 30]
 cap_drops $pads $bus(vdd) $bus(vss)
 
 # ------------------------------------------------------------------------------
 # DC block under the M1 row
 # ------------------------------------------------------------------------------
-# The 30 um square is drawn as four 15 um plates in a row under M1. Their
+# The 40 um square is drawn as four 20 um plates in a row under M1. Their
 # bottom plates join a Metal5 strap that reaches the gate track through Via4
 # and Via3 arrays, and the source track gets a Metal4 strap the same way, so
 # the RF gate and source paths stay short and wide. Both straps break where the mirror's source drops to the
 # tie, because the drop is on Metal4 too.
-set block_side   15.0
+set block_side   20.0     ;# four plates make the 40 um square of the schematic
 set block_pitch  24.5     ;# spread along the whole strap
 set block_y      [expr {-6.6 - $block_side / 2.0}]   ;# top edge on the Metal5 strap
 set block_x0     [expr {$mb_x - 1.5 * $block_pitch}]
@@ -572,16 +582,16 @@ rect metal6 $spine_x1 [expr {[array_y 1] - 2.65}] $spine_x2 $bar_y2
 # Metal3 jog from the drain strap. Drains are the inner (odd) strips, to keep
 # the junction on the tank side small. Gate drops and the vss spine run down
 # the right of each column to the buses.
-set switch_pitch  5.0
-set switch_top    [expr {[array_y 0] - 7.45}]
-set switch_finger 2.25
+set switch_finger 9.0     ;# the half-step unit's switch is half as tall
+set switch_pitch  [expr {2.75 + $switch_finger}]       ;# rings 0.75 apart
+set switch_top    [expr {[array_y 0] - 6.325 - $switch_finger / 2.0}]
 set vss_spine     3.0     ;# right of the column centre
 set gate_drop0    3.62
 set drop_pitch    0.6
 
 proc switch_y {k} { global switch_top switch_pitch; return [expr {$switch_top - $k * $switch_pitch}] }
 
-set res_top      [expr {[switch_y 3] - 3.6}]
+set res_top      [expr {[switch_y 3] - 3.6 - ($switch_finger - 2.25) / 2.0}]
 set res_length   60.0
 set res_pitch    2.0
 set res_first   -5.0      ;# resistor k at column centre + res_first + k res_pitch
@@ -602,11 +612,12 @@ foreach unit [array names unit_at] {
     lassign $unit_at($unit) column k
     set x [array_x $column]
     set y [switch_y $k]
-    set nf [expr {$unit eq "uh" ? 4 : 8}]
+    set nf 2
+    set finger [expr {$unit eq "uh" ? $switch_finger / 2.0 : $switch_finger}]
     set code [expr {$unit eq "uh" ? "half_step" : "code[string index $unit 1]"}]
     # half the drain strips' Via1 and Metal2, as their side coupling to the
     # source strips is off capacitance on the tank
-    mos sg13_lv_nmos xsw$unit $x $y $nf $switch_finger 1 viadrn 50
+    mos sg13_lv_nmos xsw$unit $x $y $nf $finger 1 viadrn 50
     set lane [lane_x $column $k]
 
     # drain to the lane, source and ring to the spine
@@ -623,7 +634,7 @@ foreach unit [array names unit_at] {
     via 3 $spine [expr {$y - 0.475}]
 
     # gate to its code bus
-    set gate_y [gate_via $x $y $switch_finger -1]
+    set gate_y [gate_via $x $y $finger -1]
     set gate_x [expr {$x + $gate_drop0 + $k * $drop_pitch}]
     hwire metal3 $gate_y $x $gate_x 0.3
     drop $gate_x $gate_y $bus($code)

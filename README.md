@@ -105,4 +105,4 @@ The detector could not reach 15 mV a step as a bare square-law device on an rppd
 
 The comparator's input pairs are sized for offset (1.05 to 1.32 mV sigma over the input range), which makes its decision at 1 mV of input take up to 5.15 ns (ss_hot) against the plan's 2 ns. Its budget is now a decision within 10 ns, because strobe is high for a whole 20 ns cycle and comp_out is sampled on the edge that ends it.
 
-The amplifier wakes up through a transmission gate across the gate-feed resistor while wake is high, and start is sampled 50 ns after the supply is valid. The DC block is 1.35 pF rather than 3 pF, which centres the input match with the drawn gate wiring. These are recorded in the failure notes.
+The amplifier wakes up through a transmission gate across the gate-feed resistor while wake is high, and start is sampled 50 ns after the supply is valid. The DC block is 2.4 pF rather than 3 pF, which centres the input match with the drawn gate wiring. These are recorded in the failure notes.
