@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT  := build/gds/lna_core.gds build/gds/tune_bank.gds
 
-.PHONY: all rtl layout plots test pytest kit_rules signoff crossings detector_sweeps clean
+.PHONY: all rtl layout plots flow test pytest kit_rules signoff crossings detector_sweeps clean
 
 all: rtl layout
 
@@ -30,6 +30,12 @@ $(LAYOUT) &: layout/build.sh layout/balsa_cells.tcl
 # datasheet views, committed
 plots: layout
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/lna_core.png build/gds/tune_bank.gds doc/tune_bank.png
+
+# ------------------------------------------------------------------------------
+# Search logic through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+flow:
+	sh flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
