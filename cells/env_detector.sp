@@ -7,8 +7,11 @@
 * ------------------------------------------------------------------------------
 * Input coupling and gate bias
 * ------------------------------------------------------------------------------
-* 150 fF against about 25 fF of gate keeps 86 % of the tank swing on the gate
-xcc    tank   gate   cap_cmim     w=10u  l=10u
+* 62 fF against about 25 fF of gate keeps 71 % of the tank swing on the
+* gate. The drawn core's input gives 1.6 dB more gain than the schematic's
+* wiring estimate did, and with 150 fF (86 %) det fell to 0.11 V at ss_cold
+* in the lower gain, below the output mirror's 0.17 V of saturation.
+xcc    tank   gate   cap_cmim     w=6.4u l=6.4u
 * 5 kohm sets a 1 ns gate recovery. The output moves about 60 mV per mV of
 * gate bias, so a slower recovery shows as a long settling tail.
 xrg    bias   gate   vss  rppd    w=0.5u l=9.5u

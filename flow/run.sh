@@ -11,7 +11,7 @@ work=${FLOW_WORK:-build/flow}
 rm -rf "$work"
 mkdir -p "$work"
 
-nice -n 19 make -f "$FLOW_HOME/Makefile" \
+make -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$(cd "$work" && pwd)" NUM_CORES=1 \
   > "$work/flow.log" 2>&1 || {
   tail -n 30 "$work/flow.log" >&2
