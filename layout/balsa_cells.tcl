@@ -502,12 +502,10 @@ box values 0 0 0 0
 # has its centroid at the array's centre and the two single units sit one
 # half pitch either side of it.
 set array_pitch_x 12.5
-set array_pitch_y 7.5     ;# TopMetal1 5.3 wide, 2.2 apart (TM1.b 1.64)
+set array_pitch_y 8.5     ;# TopMetal1 5.3 wide, 3.2 apart (TM1.b 1.64)
 set dummy_gap     2.0     ;# more between the dummy rows and the tank's stripes
 set array_x0      0.0
 set array_y0      0.0
-set lane_offset   4.35    ;# first Metal4 lane left of a unit's centre, Via4 1.12 off the MIM
-set lane_pitch    0.6
 set unit_side     6.0
 set half_side     4.35
 
@@ -524,7 +522,59 @@ proc array_y {row} {
     global array_y0 array_pitch_y dummy_gap
     return [expr {$array_y0 + $row * $array_pitch_y + ($row >= 1 ? $dummy_gap : 0) + ($row >= 5 ? $dummy_gap : 0)}]
 }
-proc lane_x {column k} { global lane_offset lane_pitch; return [expr {[array_x $column] - $lane_offset - $k * $lane_pitch}] }
+
+# ------------------------------------------------------------------------------
+# Unit lanes
+# ------------------------------------------------------------------------------
+# Each unit's node runs on a Metal4 lane from its cap down past the switches
+# to its drain resistor, beside the other lanes of its column for up to
+# 80 um. At a 0.32 um gap two lanes coupled 11 to 14 fF, which made the code
+# steps depend on the other bits. Lanes of one code therefore sit side by
+# side at the minimum pitch, and the room between the columns goes to the
+# gaps between codes. The lanes step right under the bottom dummy row, the
+# rightmost slot first so that no two cross.
+set lane_width        0.28     ;# as drop_width
+
+# switch rows k by lane slot, slot 0 rightmost: code3 takes slots 0 and 1,
+# and in the middle columns code1 takes slot 2 beside it, so that code0 and
+# the half-step unit each have code1 as their only neighbour
+set lane_rows(1)  {1 2 0 3}
+set lane_rows(2)  {0 3 2 1}
+set lane_rows(3)  {0 3 1 2}
+set lane_rows(4)  {1 2 0 3}
+
+# Slot offsets left of the column centre (um): the first slot's, then 0.6
+# a slot (0.32 gap, M4.b 0.21), plus the extra gaps after slots 1 and 2.
+# In the array the Via4 of slot 0 is 1.2 off its own MIM (1.12 needed), and
+# slot 3 keeps 1.16 from the previous column's bottom plates, as nearer it
+# took up to 3 fF from them. Below it slot 0 clears the switch ring and
+# slot 3 is 0.55 from the previous column's last gate drop.
+set slot_pitch        0.6
+set array_first       4.35
+set switch_first      1.65
+set array_gaps(1)     {1.45 0.0}
+set array_gaps(2)     {0.725 0.725}
+set switch_gaps(1)    {2.8 0.0}
+set switch_gaps(2)    {1.4 1.4}
+set jog_top          -1.0     ;# under the bottom dummy row's plates
+set jog_pitch         1.0
+
+proc slot_offset {first gaps slot} {
+    global slot_pitch
+    lassign $gaps after_one after_two
+    return [expr {$first + $slot * $slot_pitch + ($slot >= 2 ? $after_one : 0) + ($slot >= 3 ? $after_two : 0)}]
+}
+proc gap_kind {column} { return [expr {$column == 1 || $column == 4 ? 1 : 2}] }
+proc lane_slot {column k} { global lane_rows; return [lsearch $lane_rows($column) $k] }
+proc array_lane_x {column k} {
+    global array_first array_gaps
+    return [expr {[array_x $column] - [slot_offset $array_first $array_gaps([gap_kind $column]) [lane_slot $column $k]]}]
+}
+proc lane_x {column k} {
+    global switch_first switch_gaps
+    return [expr {[array_x $column] - [slot_offset $switch_first $switch_gaps([gap_kind $column]) [lane_slot $column $k]]}]
+}
+proc jog_y {column k} { global jog_top jog_pitch; return [expr {$jog_top - [lane_slot $column $k] * $jog_pitch}] }
 
 # Every cap is placed. A dummy's plates are shorted through a TopVia1 on its
 # tab and held at vss, so the dummies add nothing to tank and leave no
@@ -539,7 +589,7 @@ for {set row 0} {$row < 6} {incr row} {
             set unit [lindex $unit_map [expr {4 - $row}] [expr {$column - 1}]]
             set side [expr {$unit eq "uh" ? $half_side : $unit_side}]
             place cap_cmim xc$unit $x $y w $side l $side
-            set lane [lane_x $column [expr {$row - 1}]]
+            set lane [array_lane_x $column [expr {$row - 1}]]
             rect metal5 [expr {$lane - 0.15}] [expr {$y - 0.25}] [expr {$x - $side / 2.0}] [expr {$y + 0.25}]
             via 4 $lane $y
             set unit_at($unit) [list $column [expr {$row - 1}]]
@@ -593,9 +643,14 @@ proc switch_y {k} { global switch_top switch_pitch; return [expr {$switch_top - 
 
 set res_top      [expr {[switch_y 3] - 3.6 - ($switch_finger - 2.25) / 2.0}]
 set res_length   60.0
-set res_pitch    2.0
-set res_first   -5.0      ;# resistor k at column centre + res_first + k res_pitch
-set res_step     0.8      ;# each resistor 0.8 um lower than the one before
+set res_step     0.8      ;# each slot's resistor 0.8 um lower than the one before
+
+# Resistor of each lane slot, right of the column centre (um). A body is the
+# unit's node for capacitance, so codes keep 3.45 um or more between their
+# resistors, and one code's two 2 um apart. The code_b drops below stay
+# 0.36 or more from the spine and the previous column's gate drops.
+set res_offsets(1) {2.4 0.4 -4.5 -6.5}
+set res_offsets(2) {2.4 0.4 -3.05 -6.5}
 set bus_top      [expr {$res_top - $res_length - 0.56 - 3 * $res_step - 2.5}]
 set bus_pitch    1.2
 set bus_names    {vss code3 code2 code1 code0 half_step code3_b code2_b code1_b code0_b half_step_b vdd}
@@ -655,10 +710,14 @@ for {set column 1} {$column <= 4} {incr column} {
 # lanes from the unit down past the switches to the resistor tops
 foreach unit [array names unit_at] {
     lassign $unit_at($unit) column k
-    set lane [lane_x $column $k]
+    set upper [array_lane_x $column $k]
+    set lower [lane_x $column $k]
     set y_top [expr {[array_y [expr {$k + 1}]]}]
-    set y_end [expr {$res_top - $k * $res_step}]
-    vwire metal4 $lane $y_top $y_end $drop_width
+    set y_jog [jog_y $column $k]
+    set y_end [expr {$res_top - [lane_slot $column $k] * $res_step}]
+    vwire metal4 $upper $y_top $y_jog $lane_width
+    hwire metal4 $y_jog $upper $lower $lane_width
+    vwire metal4 $lower $y_jog $y_end $lane_width
 }
 
 # ------------------------------------------------------------------------------
@@ -668,8 +727,9 @@ foreach unit [array names unit_at] {
 # the switches' rings hold at vss.
 foreach unit [array names unit_at] {
     lassign $unit_at($unit) column k
-    set x [expr {[array_x $column] + $res_first + $k * $res_pitch}]
-    set top [expr {$res_top - $k * $res_step}]
+    set slot [lane_slot $column $k]
+    set x [expr {[array_x $column] + [lindex $res_offsets([gap_kind $column]) $slot]}]
+    set top [expr {$res_top - $slot * $res_step}]
     set y [expr {$top - $res_length / 2.0 - 0.28}]
     set code_b [expr {$unit eq "uh" ? "half_step_b" : "code[string index $unit 1]_b"}]
     place rppd xru$unit $x $y w 0.5 l $res_length bar 0 guard 0
