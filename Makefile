@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT  := build/gds/lna_core.gds build/gds/tune_bank.gds
 
-.PHONY: all rtl layout plots flow test pytest kit_rules signoff crossings detector_sweeps clean
+.PHONY: all rtl layout plots datasheet-plots flow test pytest kit_rules signoff crossings detector_sweeps iip3-sweep clean
 
 all: rtl layout
 
@@ -74,6 +74,23 @@ detector_sweeps: all
 	BALSA_DETECTOR_SWEEPS=1 signoff sim signoff/balsa.toml detector \
 	    --corner tt,ss_hot,ss_cold -j 3 --out build/detector_sweeps > build/detector_sweeps.log 2>&1; \
 	status=$$?; cat build/detector_sweeps.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# Two-tone level sweep of the intercept at tt on the schematic, outside CI
+# ------------------------------------------------------------------------------
+iip3-sweep: all
+	mkdir -p build
+	signoff sim benches/sweeps.toml iip3_sweep --corner tt --out build/iip3_sweep \
+	    > build/iip3_sweep.log 2>&1; status=$$?; cat build/iip3_sweep.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheet curves from the folders of a sign-off run
+# ------------------------------------------------------------------------------
+RUN   ?= build/signoff/balsa/spec
+LABEL ?= signoff run signoff/balsa.toml
+
+datasheet-plots:
+	$(PYTHON) benches/datasheet_plots.py $(RUN) doc "$(LABEL)"
 
 clean:
 	rm -rf build

@@ -56,14 +56,14 @@ while code < 16
   alter vc0 dc = $&v0
   alter vsrc acmag=1
   alter vport2 acmag=0
-  ac lin 9 2.40e9 2.48e9
-  wrdata ac_band_{$&code}_a.txt v(in) v(src) v(tank) i(vport2)
+  ac lin 91 2.0e9 2.9e9
+  wrdata ac_near_{$&code}_a.txt v(in) v(src) v(tank) i(vport2)
   ac dec 20 0.1e9 10e9
   wrdata ac_wide_{$&code}_a.txt v(in) v(src) v(tank) i(vport2)
   alter vsrc acmag=0
   alter vport2 acmag=1
-  ac lin 9 2.40e9 2.48e9
-  wrdata ac_band_{$&code}_b.txt v(in) v(src) v(tank) i(vport2)
+  ac lin 91 2.0e9 2.9e9
+  wrdata ac_near_{$&code}_b.txt v(in) v(src) v(tank) i(vport2)
   ac dec 20 0.1e9 10e9
   wrdata ac_wide_{$&code}_b.txt v(in) v(src) v(tank) i(vport2)
   let code = code + 1

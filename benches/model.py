@@ -442,6 +442,13 @@ def print_crossing(name, crossing, code=None):
         print(f"model_centring_step = {code - crossing:.4f}")
 
 
+def write_draws(path, codes, tilts):
+    """The mismatch draws' codes and calibrated tilts, for the datasheet's histogram."""
+    lines = ["draw code tilt_db"] + [f"{number} {code} {tilt:.5f}"
+                                     for number, (code, tilt) in enumerate(zip(codes, tilts))]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     began = time.time()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -484,6 +491,7 @@ def main():
     amplify_tilts = bm.tilts_db(circuit, "amplify")
     model_gain = float(bm.gain_db(bm.F_MID, circuit, code))
     yield_pct, _, worst_tilt = bm.tilt_yield_pct(circuit, search)
+    write_draws(folder / "model_draws.txt", *bm.calibrated_draws(circuit, search))
 
     # the transistors at the model's code
     log = deck.run(ac_deck(ROOT, detector["range"]), folder, "model_ac")

@@ -36,13 +36,15 @@ vce     cei 0 0
 save vdd vdd#branch l.xdut.xcoil.l1#branch
 
 * power at the codes of least and most bank capacitance and at mid code,
-* over the 50 tone periods before 160 ns; the largest is the figure
+* over the 50 tone periods before 160 ns; the largest is the figure. The
+* step is a fortieth of the tone period, so the wake-up windows below hold
+* whole periods on the linearized grid.
 set power_mw = 0
 set power_code = -1
 foreach code_now 0 8 15
   alterparam code = $code_now
   reset
-  tran 10p 160n 0 10p
+  tran 10.2459p 160n 0 10.2459p
   let supply = -v(vdd)*vdd#branch*1e3
   meas tran power_now avg supply from=139.508n to=160n
   echo "power_mw_code$code_now = $&power_now"
@@ -52,21 +54,25 @@ foreach code_now 0 8 15
   end
 
   * wake-up: the last window after the supply is valid whose mean core
-  * current lies more than 1% from the settled mean. A window holds exactly
-  * five tone periods, so the coil's RF current averages out.
+  * current lies more than 1% from the mean of the last 50 tone periods.
+  * A window is 200 points, exactly five tone periods, so the coil's RF
+  * current averages out. meas avg over windows of the raw steps left up to
+  * 0.8% of RF in each window mean, which read as a late wake-up.
   if $code_now = 15
-    let icore = l.xdut.xcoil.l1#branch
-    meas tran settled avg icore from=139.508n to=160n
+    let icore_raw = l.xdut.xcoil.l1#branch
+    linearize icore_raw
+    let icore = icore_raw
+    let step_s = time[1] - time[0]
+    let last = length(icore) - 1
+    let settled = mean(icore[last-1999,last])
     let wake_ns = 0
-    let period5 = 5/2.44e9
-    let window = 20n
-    while window < 135n
-      let window_end = window + period5
-      meas tran window_mean avg icore from=$&window to=$&window_end
+    let k = floor(20n/step_s)
+    while k + 199 < last - 2000
+      let window_mean = mean(icore[k,k+199])
       if abs(window_mean - settled) > 0.01*abs(settled)
-        let wake_ns = (window_end - 20n)*1e9
+        let wake_ns = (time[k+199] - 20n)*1e9
       end
-      let window = window_end
+      let k = k + 200
     end
     echo "wake_ns = $&wake_ns"
   end

@@ -8,8 +8,10 @@ sign-off configuration move supply, temperature and passives together with
 the transistors. The block benches and the short whole-circuit decks were
 also run at the crossings where those move apart. These runs are made
 outside CI with ``make crossings``, which runs benches/crossings.toml.
-Every figure below comes from the schematic with estimated wire loads and
-names the ``signoff sim`` run that made it.
+The comparator, track-and-hold and detector figures come from their block
+benches on the schematic with estimated wire loads. The whole-circuit decks
+of section 5 take lna_core and tune_bank extracted with capacitance, as the
+sign-off run does. Each figure names the ``signoff sim`` run that made it.
 
 1 Crossings
 ===========
@@ -155,20 +157,20 @@ strongarm --corner NAME`` for this revision.
      - 219
 
 The comparator decides at every common mode and corner. The decision takes
-longer than the 2 ns of the block budget. The strobe is high for a whole
+longer than the plan's first budget of 2 ns. The strobe is high for a whole
 20 ns cycle and comp_out is sampled on the rising edge that ends it, and the
-SR latch keeps comp_out after strobe falls. The decision therefore has about
-19 ns, and 5.2 ns leaves more than 13 ns for a smaller input. The 2 ns budget
-is not met, and is listed in signoff/pending until the budget is set against
-that window.
+SR latch keeps comp_out after strobe falls. The budget is therefore a
+decision within 10 ns at 1 mV of input (failure notes, 5.7), and the worst
+figure, 5.15 ns at ss_hot, leaves more than 13 ns of the cycle for a
+smaller input.
 
 3 Track-and-hold
 ================
 
 Both track-and-holds load this comparator in their bench. The table gives
 the worst of the four held levels at each crossing, from ``signoff sim
-benches/crossings.toml track_hold --corner NAME`` with this revision of the
-comparator. The nominal step difference only shows the two instances' loads,
+benches/crossings.toml track_hold --corner NAME`` (run build/crossings_x,
+commit a220a21) with this revision of the comparator. The nominal step difference only shows the two instances' loads,
 so the mismatch figure follows below.
 
 .. list-table::
@@ -212,15 +214,16 @@ Mismatch was not run at the crossings.
 ==========
 
 The env_detector bench ran at each crossing with ``signoff sim
-benches/crossings.toml power env_detector --corner NAME`` (run
-build/crossings2), after the mirror gains were set to 20 and 13 fingers,
-the load to 7.5 kohm and the threshold to 0.29 vdd. The table gives the
-figures in the higher gain (range low), in which the range step runs, and
-the settling after cal_en rises in both gains.
+benches/crossings.toml env_detector --corner NAME`` (run build/crossings,
+commit 3b6126e, whose detector is this revision's), with the 62 fF input
+coupling, mirror gains of 20 and 13 fingers, the 7.5 kohm load and the
+threshold at 0.29 vdd. The table gives the figures in the higher gain
+(range low), in which the range step runs, and the settling to 0.5 mV
+after cal_en rises in both gains.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 14 16 17 17
+   :widths: 20 13 12 15 13 14 13
 
    * - Corner
      - Current (uA)
@@ -228,92 +231,117 @@ the settling after cal_en rises in both gains.
      - Settling after a code change (ns)
      - Settling after cal_en, higher gain (ns)
      - Settling after cal_en, lower gain (ns)
+     - det_min, higher gain (V)
    * - slow_cold
-     - 256
-     - 0.26
-     - 12.8
-     - 38.0
-     - 42.5
+     - 228.1
+     - 0.227
+     - 20.5
+     - 50.3
+     - 49.5
+     - 0.100
    * - fast_hot_low
-     - 228
-     - 0.28
-     - 22.1
-     - 27.7
-     - 25.2
+     - 199.8
+     - 0.213
+     - 25.4
+     - 26.1
+     - 23.2
+     - 0.350
    * - ss_passive_fast
-     - 309
-     - 0.48
-     - 16.8
-     - 28.5
-     - 26.5
+     - 269.8
+     - 0.351
+     - 25.8
+     - 28.1
+     - 25.3
+     - 0.288
    * - ff_passive_slow
-     - 241
-     - 0.24
-     - 16.8
-     - 35.1
-     - 34.3
+     - 214.7
+     - 0.194
+     - 29.1
+     - 35.9
+     - 33.9
+     - 0.196
 
-The detector draws 309 uA at ss_passive_fast against 300 uA, and its
-ripple there is 0.48 mV against 0.5 mV. In the lower gain it settles in
-42.5 ns after cal_en rises at slow_cold against 40 ns. The search enters
-the lower gain only after the range step, when cal_en has been high for
-100 ns, so that case does not arise in a calibration. The current is
-listed in signoff/pending.
+The current stays under 300 uA at every crossing. With 20% more signal it
+reads 265.8, 236.1, 318.5 and 255.0 uA, so ss_passive_fast exceeds 300 uA
+only in that margin case. The sign-off corner ff_cold gives 255.8 uA
+(305.8 uA with 20% more signal) and 0.451 mV of ripple (``signoff sim
+signoff/balsa.toml env_detector --corner ff_cold``, same commit).
+
+slow_cold is the sign-off corner ss_cold. There the detector takes 50.3 ns
+to settle after cal_en rises, against the block budget of 40 ns, and this
+stays in signoff/pending. The range step holds det 60 ns after cal_en
+rises, three clock cycles, and the calibration at ss_cold chooses the
+least-tilt code. The block bench drives every corner with the same
+137 mV tank swing, 20% larger in its last part, so its det_min of 0.100 V
+in the higher gain at slow_cold, below the output mirror's saturation, is
+not the calibration's. The whole-circuit detector bench at ss_cold reads
+det_min 0.207 V in the gain that the range step chooses (failure notes,
+4.8).
 
 5 Whole circuit
 ===============
 
 The short whole-circuit decks ran at each crossing with ``signoff sim
-benches/crossings.toml tank ac power --corner NAME``. The power row of the
-specification holds at typical only, so its figure here is printed.
+benches/crossings.toml tank ac power --corner NAME`` (run build/crossings_x,
+commit a220a21 with the ac deck of this revision), lna_core and tune_bank
+extracted with capacitance. The power row of the specification holds at
+typical only, so its figure here is printed. Power is the largest of codes
+0, 8 and 15.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 15 15 15 15 14
+   :widths: 22 12 11 12 13 15 15
 
    * - Corner
      - S11 (dB)
      - Least K
      - Range (%)
      - Tank move (LSB)
+     - Half-step unit (LSB)
      - Power (mW)
    * - slow_cold
-     - -12.8
-     - 13.5
-     - 14.68
-     - 0.030
-     - 4.37
+     - -15.69
+     - 7.78
+     - 15.47
+     - 0.020
+     - 0.520
+     - 4.511
    * - fast_hot_low
-     - -14.9
-     - 10.3
-     - 13.66
-     - 0.025
-     - 5.12
+     - -13.87
+     - 6.85
+     - 14.13
+     - 0.014
+     - 0.521
+     - 5.277
    * - ss_passive_fast
-     - -17.1
-     - 12.9
-     - 13.68
-     - 0.032
-     - 5.34
+     - -14.07
+     - 7.63
+     - 14.13
+     - 0.017
+     - 0.523
+     - 5.513
    * - ff_passive_slow
-     - -12.4
-     - 9.81
-     - 14.67
-     - 0.025
-     - 5.92
+     - -15.92
+     - 6.75
+     - 15.47
+     - 0.017
+     - 0.520
+     - 6.086
 
 Every row of the specification that these decks read holds at every
-crossing. The figures in the table above come from the revision before
-the wake-up bypass was balanced and before the detector change of
-section 4.
+crossing. The loaded Q is 5.25 at slow_cold, 3.99 at fast_hot_low, 4.46 at
+ss_passive_fast and 4.63 at ff_passive_slow, and the bank's least step
+35.4 fF (ss_passive_fast) against 45.6 fF at ff_passive_slow, where the
+capacitors are slow.
 
 The power bench also gives the amplifier's wake-up, the time from a valid
-supply until the core current stays within 1% of its final value. With
-the balanced bypass (run build/crossings2, with 20 ps steps) it read 43 ns
-at slow_cold, 119 ns at fast_hot_low, 176 ns at ss_passive_fast and
-20.5 ns at ff_passive_slow. The waveforms of a copy of the deck showed
-that two effects add. With transistors slow and resistors and capacitors
-fast the gate still jumps 1.9 mV when wake falls, and the current is
-within 1% about 55 ns after time zero. The rest was error in the
-windowed average at 20 ps steps, which the bench now avoids by running at
-10 ps. start is sampled at 70 ns, 50 ns after the supply is valid.
+supply until the mean core current over five tone periods stays within 1%
+of its final value. With the deck of this revision, which averages over
+exactly five periods (failure notes, 2.7), it reads 53.3 ns at slow_cold
+and 20.5 ns at the other three crossings (run build/crossings_p). At the
+sign-off corners it reads 20.5 ns at tt, 22.5 ns at ss_hot and 30.7 ns at
+ff_cold (``signoff sim signoff/balsa.toml power``, runs build/power_tt and
+build/power_corners). 20.5 ns is the window in which wake falls at 40 ns.
+At slow_cold, the sign-off corner ss_cold, the current is within 1% only
+3.3 ns after start is sampled at 70 ns, and the calibration holds its
+first reading 60 ns later.

@@ -122,8 +122,8 @@ All three hold for the plan.
        LVS and C-only extraction. balsa.toml gives both cells their layout,
        so the calibration, detector, ac, noise, power and tank benches run
        on the extracted netlists. A listed layout that is missing leaves
-       its rows unmeasured, which fails the run. The model bench is not
-       built yet (listed).
+       its rows unmeasured, which fails the run. The model
+       bench (row model_gain) simulates the same extracted cells.
    * - S2
      - Layout extraction drops rfmode and C-only extraction adds no routing
        resistance, so the extracted noise figure sees no gate resistance
@@ -208,8 +208,12 @@ the schematic unless a row says otherwise.
    * - R14
      - The intercept does not follow a slope of three.
      - medium
-     - A recorded sweep from -45 to -15 dBm a tone and a slope fit.
-     - Not built yet; the iip3 bench still prints one level.
+     - A recorded sweep from -45 to -15 dBm a tone and a slope fit, at
+       2.5 ps steps. At 10 ps the product moved by up to 7 dB between
+       levels as the step control varied (failure notes, 2.6).
+     - ``make iip3-sweep`` (schematic, tt) prints the product's slope and
+       repeats -30 dBm at half the step; the iip3 bench prints im3_slope
+       beside iip3_dbm. Results in the failure notes, 2.6.
    * - R15
      - The bank's drain bias drew 37 uA through every on switch.
      - low

@@ -115,6 +115,53 @@ Fix
    None in the design. Figures are read only from logs that ngspice's
    notes do not share.
 
+2.6 Third-order product off its slope of three
+-----------------------------------------------
+Symptom
+   The iip3 bench read intercepts of 0.51, -2.71 and 0.44 dBm at -40, -35
+   and -30 dBm a tone, so the product did not rise three times as fast as
+   the tone.
+Cause
+   The time step. A sweep at 10 ps steps (tt, schematic) gave products of
+   -124.93, -109.34, -87.13, -79.38, -61.43, -39.94 and -25.14 dBV at -45
+   to -15 dBm a tone, intercepts of 1.15, 0.86, -2.75, 0.87, -0.62, -4.02
+   and -4.65 dBm, and slopes between neighbouring levels of 3.12, 4.44,
+   1.55, 3.59, 4.30 and 2.96, while the fundamental kept a slope of 0.999.
+   A repeat at 5 ps moved the product by 0.825 dB. A product 110 dB below
+   the tone is set by the integration error of each step, which the step
+   control varies from level to level. At -40 and -35 dBm, 2.5 ps steps
+   with gear at reltol 1e-4 and with trapezoidal steps at reltol 1e-5 gave
+   the same products to 0.01 dB (-109.54 and -94.19 dBV, intercepts 0.97
+   and 0.79 dBm), while 10 ps steps at reltol 1e-6 gave -104.59 dBV at
+   -40 dBm, further off.
+Fix
+   The two-tone decks share one include and run at 2.5 ps steps with a
+   fixed print step. The iip3 bench at tt (``signoff sim
+   signoff/balsa.toml iip3 --corner tt``, lna_core and tune_bank extracted,
+   commit a220a21's cells, 18 minutes) reads -1.17, -1.35 and -1.65 dBm at
+   -40, -35 and -30 dBm and an im3_slope of 3.095.
+SWEEP_RESULT
+
+2.7 A late wake-up read from RF left in the window means
+---------------------------------------------------------
+Symptom
+   With lna_core and tune_bank extracted, the power bench read wake_ns of
+   63.5, 38.9, 112.7 and 22.5 ns at the four crossings (``signoff sim
+   benches/crossings.toml power``, run build/crossings_x), past the 50 ns
+   after which start may be sampled.
+Cause
+   The bench. The coil current carries a large 2.44 GHz current, and
+   meas avg over five tone periods of the raw time steps left up to 0.8%
+   of it in each window mean, repeating every 50 ns. A copy of the deck
+   at ss_passive_fast ran to 300 ns and averaged the current exactly over
+   whole periods: it is within 1% of its final value from 25 ns after the
+   supply is valid, except in the window in which wake falls at 40 ns
+   (-3.1%), and within 0.56% from 45 ns.
+Fix
+   The power deck steps at a fortieth of the tone period and linearizes
+   the coil current, so that each window is exactly 200 points and five
+   periods. The same copy then reads wake_ns 20.5 ns at ss_passive_fast.
+
 3 Calibration chain
 ===================
 
@@ -238,6 +285,26 @@ Cause
    gain.
 Fix
    det_min is read in the last 4 ns before each hold opens (0.268 V).
+
+4.8 det below the output mirror's saturation after the core was redrawn
+-----------------------------------------------------------------------
+Symptom
+   With the two-finger core of note 9.2 the detector bench read det_min
+   of 0.109 V at ss_cold in the lower gain, against the output mirror's
+   0.171 V of saturation, and the higher gain gave only 5.9 mV a step
+   there (`signoff run signoff/balsa.toml` in the working tree of commit
+   3664e6e, extracted).
+Cause
+   The redrawn gate wiring carries less capacitance to ground, so the
+   gain into the tank rose by about 1.6 dB (20.96 to 22.58 dB at ss_hot),
+   and the detector saw that much more swing.
+Fix
+   The detector's coupling capacitor is 62 fF (6.4 um square) rather than
+   150 fF, which puts 71% of the tank swing on its gate rather than 86%.
+   det_min is then 0.207 V at ss_cold against 0.157 V, 0.256 to 0.540 V
+   at the other corners, and the step in the chosen gain 24.5 to 51.0 mV
+   (`signoff sim signoff/balsa.toml detector` at the four corners, commit
+   3b6126e's cells).
 
 5 Track-and-hold and comparator
 ===============================
@@ -594,6 +661,27 @@ Fix
    ss_cold and 21.3 at ss_hot, from a single unit in a scratch deck, so
    the branch Q is under 30 at the slow corners.
 
+8.8 Bank code steps uneven from lane coupling
+---------------------------------------------
+Symptom
+   The extracted bank's code steps at tt ran from 31.0 to 52.4 fF against
+   a mean of 40.1 fF (DNL -0.23 to +0.31 LSB), and the half-step unit
+   read 32.6 fF at code 0 but 13.5 fF at code 10 (`signoff sim
+   signoff/balsa.toml tank --corner tt`, extracted, commit 3b6126e).
+Cause
+   The Metal4 lanes that carry each unit's node down to its switch ran
+   0.32 um apart in slot order, so lanes of different codes coupled by
+   6 to 8 fF. A lane beside an off neighbour of another code adds to one
+   step and takes from another.
+Fix
+   The lanes of one code run side by side at 0.6 um pitch, with wider gaps
+   between codes, the array's row pitch is 8.5 um rather than 7.5 um, and
+   the lanes jog on Metal4 under the bottom dummy row into their switch
+   column. The same tank bench now reads code steps of 37.8 to 44.0 fF
+   against 40.5 fF (DNL -0.07 to +0.09 LSB), a range of 14.83% and a
+   half-step unit of 18.4 to 22.1 fF (half_step_lsb 0.522), extracted.
+   The bank is 137.0 by 190.3 um.
+
 9 Sign-off run time
 ===================
 
@@ -675,4 +763,17 @@ Attempts on the way
    fingers, the resistor row first overlapped the taller switch rows
    (KLayout Rppd.c, LVS and a 10% range); the row now moves down with the
    finger length.
+Result
+   `signoff run signoff/balsa.toml` in the working tree of commit 3664e6e
+   took 2518 s on 8 cores (42 minutes, other jobs running at low
+   priority beside it), against 4920 s for commit 84d3bcb. A calibration
+   transient took about 14.5 minutes with eight runs side by side. The
+   lanes that run a corner's calibration, then a mismatch sample, then a
+   detector corner set the time, so it scales with one transient's time.
+   The calibration run now stops at 670 ns, 20 ns after cal_en falls,
+   rather than 690 ns.
+   The whole `.ci/run` on a clean clone of commit 3b6126e, with an empty
+   HOME and nothing else running, took 2070 s (34.5 minutes): the spec
+   check of balsa.toml 1954 s and its faults 80 s, with all three
+   configurations ending SIGNOFF PASS.
 

@@ -663,17 +663,23 @@ def calibrate(circuit, search, moves=None, offset_mv=None):
     return code, float(amplify[code])
 
 
-def tilt_yield_pct(circuit, search, draws=DRAWS, seed=SEED, drawn=Drawn()):
-    """Share of mismatch draws whose calibrated tilt is under TILT_LIMIT_DB,
-    with the codes chosen and the largest tilt."""
+def calibrated_draws(circuit, search, draws=DRAWS, seed=SEED, drawn=Drawn()):
+    """Code chosen and amplify-state tilt after calibration, for each draw."""
     generator = np.random.default_rng(seed)
     sigma = math.hypot(comparator_sigma_mv(drawn), hold_sigma_mv(search, drawn))
-    passed, codes, worst = 0, [], 0.0
+    codes, tilts = [], []
     for _ in range(draws):
         moves = bank_draw(generator, drawn)
         offset = search.offset_mv + sigma * generator.standard_normal()
         code, tilt = calibrate(circuit, search, moves, offset)
-        passed += abs(tilt) < TILT_LIMIT_DB
         codes.append(code)
-        worst = max(worst, abs(tilt))
-    return 100.0 * passed / draws, codes, worst
+        tilts.append(tilt)
+    return codes, tilts
+
+
+def tilt_yield_pct(circuit, search, draws=DRAWS, seed=SEED, drawn=Drawn()):
+    """Share of mismatch draws whose calibrated tilt is under TILT_LIMIT_DB,
+    with the codes chosen and the largest tilt."""
+    codes, tilts = calibrated_draws(circuit, search, draws, seed, drawn)
+    passed = sum(abs(tilt) < TILT_LIMIT_DB for tilt in tilts)
+    return 100.0 * passed / draws, codes, max(abs(tilt) for tilt in tilts)

@@ -76,7 +76,7 @@ The top level `balsa` (cells/balsa.sp) has these ports.
 
 ## 3 Building and testing
 
-The project needs these tools, which its machine provides: ngspice 45 with its XSPICE code models and the Icarus bridge ivlng.so, Icarus Verilog, Yosys, Magic, netgen, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools, which its machine provides: ngspice 45 with its XSPICE code models and the Icarus bridge ivlng.so, Icarus Verilog, Yosys, Magic, netgen, KLayout's Python module, the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, pytest and Matplotlib, and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | Does |
 |---|---|
@@ -85,6 +85,10 @@ The project needs these tools, which its machine provides: ngspice 45 with its X
 | `signoff sim signoff/balsa.toml BENCH --corner tt --samples 0` | runs one bench at one corner while designing |
 | `make crossings` | runs the block benches at the crossings of the specification's ranges, outside CI |
 | `make detector_sweeps` | runs the detector bench with its phase run at tt and its range-flip search at ss_hot and ss_cold, outside CI |
+| `make iip3-sweep` | runs the two-tone sweep from -45 to -15 dBm a tone at tt on the schematic (benches/sweeps.toml) and prints the product's slope, outside CI |
+| `make datasheet-plots RUN=... LABEL=...` | draws the datasheet's curves (doc/ds_*.png) from the folders of a `signoff run signoff/balsa.toml` |
+| `make plots` | draws the layout plots doc/lna_core.png and doc/tune_bank.png from the built GDS |
+| `make flow` | takes cal_sar through the stock OpenROAD flow on ihp-sg13g2 (build/flow) and prints its slack and route violations |
 | `.ci/run` | checks the tools, installs the Python packages if missing, then `make clean`, `make` and `make test` |
 
 ## 4 Layout of the project
@@ -93,11 +97,13 @@ The project needs these tools, which its machine provides: ngspice 45 with its X
 |---|---|
 | cells/ | one SPICE subcircuit a block, balsa.sp at the top with the tank coil |
 | rtl/ | cal_sar.sv |
+| model/ | the Python model of gain, noise and centring error |
+| flow/ | the OpenROAD flow settings, constraints and script of cal_sar, and its report reader |
 | layout/ | the Magic Tcl script of lna_core and tune_bank, its build script, the own kit-rule check, the gate-resistance reader and the layout plots |
 | benches/ | ngspice decks, the command benches' Python, the co-simulation wrapper, the bench board (coils, mixer load, logic buffers) |
 | signoff/ | balsa.toml, lna_core.toml, tune_bank.toml, their locked limits files, pending |
-| tests/ | pytest tests of the benches' own measurement code, and their cases |
-| doc/ | design review, failure notes, the crossings of the ranges and the layout plots |
+| tests/ | pytest tests of the benches' own measurement code, the model and the flow's report reader, their cases, and the planted faults |
+| doc/ | datasheet with its curves, design review, failure notes, the crossings of the ranges and the layout plots |
 
 ## 5 Departures from the plan
 
@@ -105,4 +111,4 @@ The detector could not reach 15 mV a step as a bare square-law device on an rppd
 
 The comparator's input pairs are sized for offset (1.05 to 1.32 mV sigma over the input range), which makes its decision at 1 mV of input take up to 5.15 ns (ss_hot) against the plan's 2 ns. Its budget is now a decision within 10 ns, because strobe is high for a whole 20 ns cycle and comp_out is sampled on the edge that ends it.
 
-The amplifier wakes up through a transmission gate across the gate-feed resistor while wake is high, and start is sampled 50 ns after the supply is valid. The DC block is 2.4 pF rather than 3 pF, which centres the input match with the drawn gate wiring. These are recorded in the failure notes.
+The amplifier wakes up through a transmission gate across the gate-feed resistor while wake is high, and start is sampled 50 ns after the supply is valid. The DC block is 2.4 pF rather than 3 pF, which centres the input match with the drawn gate wiring. The detector takes the tank through 62 fF, so that det stays above the output mirror's saturation at the drawn core's gain. These are recorded in the failure notes.
