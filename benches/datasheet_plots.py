@@ -51,10 +51,12 @@ def run_folder(spec, bench, case):
 
 
 def printed(folder):
-    """Every 'name = number' line of a run's log."""
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise PlotError(f"{log} is missing")
+    """Every 'name = number' line of a deck's run.log or a command's command.log."""
+    logs = [Path(folder) / name for name in ("run.log", "command.log")]
+    logs = [log for log in logs if log.is_file()]
+    if len(logs) != 1:
+        raise PlotError(f"{folder} holds {len(logs)} of run.log and command.log, not one")
+    log = logs[0]
     figures = {}
     for line in log.read_text(errors="replace").splitlines():
         match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
@@ -74,8 +76,8 @@ def figure(figures, name, folder):
 # ------------------------------------------------------------------------------
 
 def finish(fig, path, label, source):
-    fig.text(0.01, 0.005, f"{label}; {source}", fontsize=6, color="0.35", va="bottom")
-    fig.tight_layout(rect=(0, 0.035, 1, 1))
+    fig.text(0.01, 0.005, f"{label}\n{source}", fontsize=6, color="0.35", va="bottom")
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
     print(f"wrote {path}")
@@ -120,7 +122,7 @@ def plot_stability_and_noise(spec, out, label):
             frequency, y = ac_post.two_port(folder, "wide", code)
             k = measure.rollett_k(*y)
             least = k if least is None else np.minimum(least, k)
-        k_axis.semilogx(frequency / 1e9, least, lw=1, label=corner)
+        k_axis.loglog(frequency / 1e9, least, lw=1, label=corner)
         noise = run_folder(spec, "noise", corner)
         figures = printed(noise)
         nf = [figure(figures, f"nf_db_code{code}", noise) for code in range(CODES)]

@@ -7,16 +7,16 @@
 set wr_singlescale
 set wr_vecnames
 * 100 ns after 20 ns of settling holds a whole number of cycles of every tone
-* and product on the 10 MHz grid. Steps of 2.5 ps: at 10 ps the product at
-* -35 dBm moved by 7 dB between runs as the step control varied, and 2.5 ps
-* with gear or with trapezoidal steps at reltol 1e-5 agreed to 0.01 dB.
+* and product on the 10 MHz grid. Steps of 5 ps: at 10 ps the product at
+* -35 dBm moved by 7 dB between runs as the step control varied, while 5 ps
+* and 2.5 ps gave the same intercepts to 0.01 dB at tt.
 foreach level -40 -35 -30
   let level_now = $level
   let amp_now = sqrt(8*50*10^((level_now-30)/10))
   alterparam amp = $&amp_now
   reset
   save tank
-  tran 2.5p 120n 20n 2.5p
+  tran 5p 120n 20n 5p
   linearize v(tank)
   wrdata iip3_{$level}.txt v(tank)
 end

@@ -141,7 +141,210 @@ ff_cold (ff, 1.32 V, -40 C, bcs).
 4 Electrical characteristics
 ============================
 
-SECTION4
+The figures of this datasheet come from the runs in the table below. All
+runs are of commit e2b9e0f's circuits and layout, on IHP SG13G2 kit 0.3.0
+with ngspice 45, Magic 8.3.629 and signoff 1.6c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - What was run
+   * - CI
+     - ``.ci/run`` on a clean clone with an empty HOME: ``signoff run`` of
+       signoff/balsa.toml (SIGNOFF PASS, 25 of 25 rows), lna_core.toml and
+       tune_bank.toml (both SIGNOFF PASS)
+   * - RC
+     - the noise bench of balsa.toml with lna_core and tune_bank extracted
+       with resistance and capacitance, from a scratch copy of the
+       configuration (``signoff sim ... noise --corner tt,ss_hot``)
+   * - SW
+     - ``make iip3-sweep``, the two-tone level sweep at tt
+   * - PW
+     - the power bench of balsa.toml at ss_hot, ss_cold and ff_cold
+       (``signoff sim signoff/balsa.toml power``)
+
+The table below gives every row of the specification and of the project's
+own configuration, with its limit and its worst figure over the four
+corners, the eight fixed-seed mismatch samples at tt and the coil at 0.92
+and 1.08 of its value. Extracted C means that lna_core and tune_bank are
+extracted with capacitance and the other blocks are schematic with
+estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 20 18 14 10
+
+   * - Parameter
+     - Limit
+     - Worst figure (range)
+     - Where
+     - Source
+     - Run
+   * - Gain, available source to loaded tank, 2.44 GHz, calibrated code
+     - at least 15 dB
+     - 22.64 dB (22.64 to 25.00)
+     - ss_hot
+     - extracted C
+     - CI
+   * - Noise figure, 2.44 GHz, worst of 16 codes
+     - at most 4.5 dB
+     - 2.28 dB (1.60 to 2.28)
+     - ss_hot
+     - extracted C
+     - CI
+   * - Noise figure with the drawn routing resistance
+     - at most 4.5 dB
+     - 2.74 dB (2.31 at tt)
+     - ss_hot
+     - extracted R and C
+     - RC
+   * - S11, 2.40 to 2.48 GHz, worst of 16 codes
+     - at most -8 dB
+     - -14.82 dB (-16.33 to -14.82)
+     - ss_hot
+     - extracted C
+     - CI
+   * - S11 of the core alone with its routing resistance
+     - at most -8 dB
+     - -14.41 dB (-15.65 to -14.41)
+     - ss_cold
+     - extracted R and C
+     - CI
+   * - Least Rollett K, 0.1 to 10 GHz, 16 codes
+     - at least 1
+     - 6.89 (6.89 to 8.27)
+     - ss_hot
+     - extracted C
+     - CI
+   * - Supply power while amplifying, worst of codes 0, 8 and 15
+     - at most 10 mW
+     - 5.787 mW
+     - tt
+     - extracted C
+     - CI
+   * - Bank range, each way from mid capacitance
+     - at least 12 %
+     - 14.20 % (14.20 to 15.47)
+     - ff_cold
+     - extracted C
+     - CI
+   * - Bank range of the bank alone
+     - at least 12 %
+     - 13.93 % (13.93 to 15.15)
+     - ff_cold
+     - extracted C
+     - CI
+   * - Chosen code against least-tilt code, corners and coil
+     - at most 1 LSB
+     - 0 LSB
+     - all
+     - extracted C
+     - CI
+   * - Chosen code against least-tilt code, mismatch
+     - at most 1 LSB
+     - 1 LSB (samples 1, 3 and 4)
+     - tt
+     - extracted C
+     - CI
+   * - Tilt at the chosen code, corners
+     - at most 0.6 dB
+     - 0.094 dB (0.022 to 0.094)
+     - tt
+     - extracted C
+     - CI
+   * - Tilt at the chosen code, mismatch
+     - at most 0.6 dB
+     - 0.125 dB (0.088 to 0.125)
+     - tt sample 4
+     - extracted C
+     - CI
+   * - Tilt at the chosen code, coil 0.92 and 1.08
+     - at most 0.6 dB
+     - 0.049 dB (0.034 to 0.049)
+     - coil 0.92
+     - extracted C
+     - CI
+   * - Cycles from start until the code is set and cal_en is low
+     - at most 32
+     - 30
+     - all
+     - extracted C
+     - CI
+   * - Tilt at mid code before calibration (printed)
+     - none
+     - -0.896 to 0.924 dB
+     - ff_cold, ss_cold
+     - extracted C
+     - CI
+   * - Detector change per code step near balance, chosen gain
+     - at least 15 mV
+     - 24.58 mV (24.58 to 44.93)
+     - tt
+     - extracted C
+     - CI
+   * - Model gain against the transistors
+     - at most 1 dB
+     - 0.108 dB (0.072 to 0.108)
+     - ss_hot
+     - model and extracted C
+     - CI
+   * - Model draws with tilt under 0.4 dB (stretch)
+     - at least 95 %
+     - 100 % of 500
+     - tt
+     - model
+     - CI
+   * - Input third-order intercept (stretch)
+     - at least -12 dBm
+     - -1.17 dBm
+     - tt
+     - extracted C
+     - CI
+   * - Slope of the third-order product, -45 to -30 dBm (stretch)
+     - 2.8 to 3.2
+     - 3.088
+     - tt
+     - schematic
+     - SW
+   * - Search logic bench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     - RTL in Icarus
+     - CI
+   * - Setup and hold slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - 5.084 ns, 0.169 ns
+     -
+     - routed cal_sar
+     - CI
+   * - Detailed-route violations of cal_sar
+     - 0
+     - 0
+     -
+     - routed cal_sar
+     - CI
+   * - Comparator offset sigma on holds at 0.2, 0.55 and 0.95 V
+     - at most 1.5 mV
+     - 1.32, 1.05 and 1.28 mV
+     - tt, 8 seeds
+     - schematic
+     - CI
+   * - Hold-step difference of the two track-and-holds
+     - at most 1 mV
+     - 0.606 mV
+     - tt sample 4
+     - schematic
+     - CI
+
+The least-tilt code was 9 at tt, 5 at ss_hot and ss_cold, 14 at ff_cold,
+13 with the coil at 0.92 and 5 at 1.08, and the search chose it in each
+case. In mismatch samples 1, 3 and 4 the search chose code 8, whose tilt
+(-0.12 dB) is 0.02 dB larger in magnitude than that of code 9 (+0.10 dB).
+The block figures at the crossings of the supply, temperature and passive
+corners are given in BALSA blocks at the crossings, sections 2 to 5.
 
 5 Calibration sequence and timing
 =================================
@@ -188,12 +391,124 @@ steps are equal. done rises in cycle 29 (650 ns in the benches), cal_en
 falls, half_step rises and the code is held. The search takes 30 cycles,
 600 ns, against 32.
 
-SECTION5
+The table below gives, at each corner, the wake-up time from a valid
+supply until the mean core current over five tone periods stays within 1%
+of its final value, and the held difference at each strobe of the
+calibration. The difference is hold_lo minus hold_hi, which is the
+2.40 GHz reading minus the 2.48 GHz reading, or det minus its threshold in
+the range step. det falls as the tank swing grows, so a negative
+difference sets comp_out, which selects the lower gain in the range step
+and clears the bit on trial.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 13 12 12 12 12 13
+
+   * - Corner
+     - Wake-up (ns)
+     - Range step (mV)
+     - Bit 3 (mV)
+     - Bit 2 (mV)
+     - Bit 1 (mV)
+     - Bit 0 (mV)
+     - Code, gain
+   * - tt
+     - 20.5
+     - -22.9
+     - +25.3
+     - -66.0
+     - -23.5
+     - +0.7
+     - 9, lower
+   * - ss_hot
+     - 22.5
+     - +75.4
+     - -60.1
+     - +32.8
+     - -18.1
+     - +8.8
+     - 5, higher
+   * - ss_cold
+     - 53.3
+     - -234.1
+     - -96.5
+     - +61.7
+     - -19.8
+     - +24.7
+     - 5, lower
+   * - ff_cold
+     - 30.7
+     - +77.7
+     - +133.6
+     - +61.2
+     - +1.4
+     - -28.7
+     - 14, higher
+
+The wake-up at tt comes from CI and at the other corners from PW, with
+lna_core and tune_bank extracted with capacitance. 20.5 ns is the window
+in which wake falls. At ss_cold the current settles 3.3 ns after start is
+sampled, and the first reading is held 60 ns after the launch edge. The
+held differences come from CI. The last bit at tt is decided on 0.7 mV,
+because the crossing in the search state lies close to code 9 there, and
+either neighbouring code leaves under 0.13 dB of tilt.
+
+One calibration run, the 670 ns transient with its 16-code AC sweep, took
+840 to 933 s in CI with eight runs side by side on 8 cores.
 
 6 Error budget of the search
 ============================
 
-SECTION6
+The search lands within one code of the least-tilt code while the
+input-referred error of a comparison stays within 0.5 step. The budget is
+0.4 step, 6 mV at 15 mV a step. The table below compares each part of it
+with its measured figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 28 20
+
+   * - Error
+     - Budget
+     - Measured
+     - Source, run
+   * - Comparator offset, 3 sigma
+     - 4.5 mV
+     - 3.96 mV (3 x 1.32 mV at 0.2 V)
+     - schematic, CI
+   * - Hold-capacitor mismatch, hold-step difference
+     - 1 mV
+     - 0.606 mV, worst of 8 samples
+     - schematic, CI
+   * - Ripple on det in the last 4 ns before each hold opens
+     - 0.5 mV
+     - 0.228 to 0.317 mV
+     - extracted C, CI
+   * - Tank move between calibration and amplifying
+     - 0.1 LSB
+     - 0.016 to 0.021 LSB
+     - extracted C, CI
+   * - Half-step unit
+     - 0.45 to 0.55 LSB
+     - 0.520 to 0.523 LSB
+     - extracted C, CI
+   * - Reading offset, held-difference crossing against AC crossing
+     -
+     - -0.071 to -0.096 step
+     - extracted C, CI
+   * - Nominal hold-step difference in the whole circuit
+     -
+     - 0.371 to 0.673 mV
+     - extracted C, CI
+
+In the smallest step of the chosen gain, 24.58 mV at tt, the comparator
+offset, hold mismatch and ripple add to 4.9 mV, 0.20 step. With the
+measured reading offset of up to 0.10 step, which already holds the
+nominal hold-step difference and the tank move, the error stays under
+0.30 step against the budget of 0.4. The reading offset does not depend
+on the tone's phase against the clock: the detector bench's quarter-period
+run (``make detector_sweeps``) moved it by 0.002 step at tt with an
+earlier drawing of the core and bank, and was not repeated on this one.
 
 7 Layout
 ========
@@ -229,7 +544,37 @@ spacing rules (layout/kit_rules.py) in ``make test``.
 .. image:: tune_bank.png
    :width: 48%
 
-SECTION7
+The results of the layout checks are given below. DRC, LVS and the
+extraction come from ``signoff run`` of each cell's configuration in CI,
+and the own rule check from ``make test`` in the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 22 20
+
+   * - Cell
+     - Area (um2)
+     - DRC
+     - LVS
+     - LU.b and wide-metal spacing
+     - Planted faults
+   * - lna_core
+     - 26013
+     - pass
+     - match
+     - 0 violations
+     - none listed
+   * - tune_bank
+     - 26056
+     - pass
+     - match
+     - 0 violations
+     - 2 of 2 caught
+
+The bank's code steps at tt, extracted, run from 37.8 to 44.0 fF against a
+mean of 40.5 fF (DNL -0.07 to +0.09 LSB), and its half-step unit from 18.4
+to 22.1 fF (``signoff sim signoff/balsa.toml tank --corner tt``, commit
+a220a21, whose bank is this revision's).
 
 8 Model
 =======
@@ -242,20 +587,92 @@ comparator's offset). Its 500 mismatch draws of the calibration take the
 spread of cap_cmim and of the comparator's input pairs from the kit's
 mismatch figures.
 
-SECTION8
+The model bench runs at every corner in CI. The table below compares
+the model's figures with the transistors' at the model's calibrated code.
+The model's code equals the calibration bench's at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 14 14 12 12 11 11
+
+   * - Corner
+     - Code
+     - Model gain (dB)
+     - AC gain (dB)
+     - Error (dB)
+     - Model tilt (dB)
+     - Model NF (dB)
+     - NF (dB)
+   * - tt
+     - 9
+     - 24.051
+     - 23.959
+     - 0.092
+     - 0.0915
+     - 1.66
+     - 1.95
+   * - ss_hot
+     - 5
+     - 22.749
+     - 22.642
+     - 0.108
+     - 0.0214
+     - 1.99
+     - 2.28
+   * - ss_cold
+     - 5
+     - 25.025
+     - 24.932
+     - 0.093
+     - 0.0609
+     - 1.33
+     - 1.64
+   * - ff_cold
+     - 14
+     - 25.071
+     - 24.999
+     - 0.072
+     - 0.0756
+     - 1.30
+     - 1.59
+
+The model's noise figure reads about 0.3 dB under the noise bench at every
+corner. It counts the source, Lg, Ls, the DC block, the gate network, M1's
+channel noise, the tank and the coil, and leaves out M2 and the bias
+mirror, whose noise the transistors of the noise bench carry. Its tilt agrees with the AC sweep's within 0.003 dB. Of its 500
+mismatch draws at tt, 499 choose code 9 and one code 8, whereas three of
+the eight transistor samples chose code 8. The model takes the comparator
+offset from its own block run (0.03 mV) and not the whole circuit's
+reading offset of -0.08 step, which puts the last decision at tt within
+0.05 step of the threshold. Both codes leave under 0.13 dB of tilt, so the
+yield figure holds either way.
 
 9 Typical performance curves
 ============================
 
-Each plot names the run that made it. benches/datasheet_plots.py draws them
-from the run folders of ``signoff run signoff/balsa.toml``.
+The curves below come from the folders of CI's ``signoff run
+signoff/balsa.toml``, drawn by benches/datasheet_plots.py (``make
+datasheet-plots``), and each names its run and netlist.
+
+Gain and input reflection over the 16 codes at tt.
 
 .. image:: ds_gain_s11.png
 
+Least Rollett K over the codes against frequency, and the noise figure
+against code, at the four corners.
+
 .. image:: ds_k_nf.png
+
+The calibration transient at tt, with the code, the held readings and the
+difference at each strobe, and the comparator's decisions.
 
 .. image:: ds_calibration.png
 
+Tilt against code at each corner and coil case, with the code that the
+search chose.
+
 .. image:: ds_tilt.png
+
+The model's tilt after calibration over its 500 mismatch draws at tt.
 
 .. image:: ds_model_tilt.png

@@ -138,7 +138,11 @@ All three hold for the plan.
        it simulates. The routing part holds: signoff/lna_core.toml
        extracts the core with resistance, and a noise run by hand on that
        netlist gave m1_gate_ohm 1.29 ohm, m1_source_ohm 0.85 ohm and nf
-       2.14 dB at tt. The first layout's 35 ohm between M1's drains and
+       2.14 dB at tt with the seven-finger layout. With the present layout
+       the noise bench of a scratch copy of balsa.toml, both cells
+       extracted with resistance, gave nf 2.31 dB at tt and 2.74 dB at
+       ss_hot, m1_gate_ohm 3.41 ohm and m1_source_ohm 0.99 ohm (commit
+       e2b9e0f, outside CI). The first layout's 35 ohm between M1's drains and
        M2's sources was found this way and strapped. The whole-circuit
        benches still take the core with capacitance only, because the
        resistive netlist made a calibration transient run past 32 minutes
@@ -156,7 +160,8 @@ All three hold for the plan.
        and prints the lower-gain step at the first flipped level (19.65 mV
        at ss_hot, 29.1 mV at ss_cold, schematic; 25.1 mV at ss_hot and
        34.4 mV at ss_cold with the core and bank extracted, commit 41f9c77);
-       row detector_step at every corner.
+       row detector_step at every corner (24.58 to 44.93 mV in the chosen
+       gain, ``.ci/run`` of commit e2b9e0f).
 
 3 Findings from the first landing's runs
 ========================================
@@ -179,7 +184,8 @@ the schematic unless a row says otherwise.
      - high
      - A half-step unit in tune_bank on its own input half_step, low from
        start until done.
-     - Tank bench half_step_lsb (0.506 at tt) and detector_shift_lsb; the
+     - Tank bench half_step_lsb (0.506 at tt on the schematic, 0.520 to
+       0.523 at the four corners extracted) and detector_shift_lsb; the
        calibration rows at every corner, in mismatch and with the coil
        moved.
    * - R11
@@ -190,8 +196,9 @@ the schematic unless a row says otherwise.
        schedule), fine steps in the detector bench, the amplifier settled
        before start (R17).
      - Detector bench offset_step (-0.056 to -0.077 step at the four
-       corners at 5 ps steps, schematic; -0.089 to -0.129 at the
-       calibration transient's 7 ps, extracted), phase_shift_step (0.006 step at tt,
+       corners at 5 ps steps, schematic; -0.071 to -0.096 at the
+       calibration transient's 7 ps, extracted, ``.ci/run`` of commit
+       e2b9e0f), phase_shift_step (0.006 step at tt,
        schematic, and 0.002 extracted, now in ``make detector_sweeps``),
        ripple_mv read before each hold opens; logic bench edge times.
    * - R12
@@ -211,14 +218,17 @@ the schematic unless a row says otherwise.
      - A recorded sweep from -45 to -15 dBm a tone and a slope fit, at
        2.5 ps steps. At 10 ps the product moved by up to 7 dB between
        levels as the step control varied (failure notes, 2.6).
-     - ``make iip3-sweep`` (schematic, tt) prints the product's slope and
-       repeats -30 dBm at half the step; the iip3 bench prints im3_slope
-       beside iip3_dbm. Results in the failure notes, 2.6.
+     - ``make iip3-sweep`` (schematic, tt, commit e2b9e0f): im3_slope
+       3.088 from -45 to -30 dBm (row im3_slope of benches/sweeps.toml,
+       2.8 to 3.2), and the -30 dBm repeat at half the step within
+       0.009 dB. The iip3 bench prints im3_slope beside iip3_dbm
+       (3.095 at tt, extracted). Results in the failure notes, 2.6.
    * - R15
      - The bank's drain bias drew 37 uA through every on switch.
      - low
      - Each drain biased from the complement of its bit.
-     - Power bench at codes 0, 8 and 15 (5.608, 5.603 and 5.604 mW at tt).
+     - Power bench at codes 0, 8 and 15 (5.787, 5.781 and 5.781 mW at tt,
+       extracted, ``.ci/run`` of commit e2b9e0f).
    * - R16
      - The loaded Q was 5.74 at ss_cold against 4 to 5.
      - medium
@@ -232,6 +242,10 @@ the schematic unless a row says otherwise.
      - A transmission gate ties M1's gate to the mirror while wake is high
        (0 to 40 ns), with an nMOS as wide as the pMOS so that opening it
        does not kick the gate.
-     - Power bench wake_ns (4.1 to 20.5 ns after a valid supply at the four
-       corners, hand runs of the power deck); detector bench det_min_v;
-       calibration bench held_mv at each strobe.
+     - Power bench wake_ns, averaged over exact tone periods (failure
+       notes, 2.7): 20.5 ns at tt, 22.5 ns at ss_hot, 53.3 ns at ss_cold
+       and 30.7 ns at ff_cold after a valid supply (``signoff sim
+       signoff/balsa.toml power``, extracted, commit e2b9e0f). At ss_cold
+       this is 3.3 ns after start is sampled, and 57 ns before the first
+       held reading. Detector bench det_min_v; calibration bench held_mv
+       at each strobe.

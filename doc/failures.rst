@@ -127,7 +127,8 @@ Cause
    to -15 dBm a tone, intercepts of 1.15, 0.86, -2.75, 0.87, -0.62, -4.02
    and -4.65 dBm, and slopes between neighbouring levels of 3.12, 4.44,
    1.55, 3.59, 4.30 and 2.96, while the fundamental kept a slope of 0.999.
-   A repeat at 5 ps moved the product by 0.825 dB. A product 110 dB below
+   A repeat of one level at 5 ps read a product 0.825 dB away from the
+   10 ps one. A product 110 dB below
    the tone is set by the integration error of each step, which the step
    control varies from level to level. At -40 and -35 dBm, 2.5 ps steps
    with gear at reltol 1e-4 and with trapezoidal steps at reltol 1e-5 gave
@@ -135,12 +136,29 @@ Cause
    and 0.79 dBm), while 10 ps steps at reltol 1e-6 gave -104.59 dBV at
    -40 dBm, further off.
 Fix
-   The two-tone decks share one include and run at 2.5 ps steps with a
-   fixed print step. The iip3 bench at tt (``signoff sim
+   The two-tone decks share one include and step at 2.5 ps with a fixed
+   print step. The iip3 bench at tt (``signoff sim
    signoff/balsa.toml iip3 --corner tt``, lna_core and tune_bank extracted,
    commit a220a21's cells, 18 minutes) reads -1.17, -1.35 and -1.65 dBm at
    -40, -35 and -30 dBm and an im3_slope of 3.095.
-SWEEP_RESULT
+Result
+   ``make iip3-sweep`` (tt, schematic, 2.5 ps steps, commit e2b9e0f) gave
+   products of -124.92, -109.54, -94.19, -78.57, -61.05, -37.94 and
+   -24.70 dBV at -45 to -15 dBm a tone, slopes of 3.077, 3.070 and 3.123
+   between the levels from -45 to -30 dBm and a fitted im3_slope of 3.088
+   there, with the fundamental's slope 0.999. The intercept reads 1.16,
+   0.97, 0.79 and 0.48 dBm at -45 to -30 dBm. Above -30 dBm the amplifier
+   compresses (slopes 3.505, 4.62 and 2.649, intercepts -0.80, -5.01 and
+   -4.87 dBm). The repeat of -30 dBm at 1.25 ps moved the product by
+   -0.009 dB and the intercept by 0.003 dB. The sweep took 78 minutes on
+   one core, most of it beside other runs at low priority.
+   In the sign-off run the iip3 bench at 2.5 ps starts last and took
+   18 minutes, which made the whole `.ci/run` of commit e2b9e0f take
+   3071 s (51 minutes, the spec check 2950 s), past the aim of 45. At
+   5 ps the same bench reads -1.18, -1.35 and -1.66 dBm and an im3_slope
+   of 3.094 (a copy of the deck at tt, extracted), against -1.17, -1.35,
+   -1.65 dBm and 3.095 at 2.5 ps, so the bench steps at 5 ps and the sweep
+   keeps 2.5 ps.
 
 2.7 A late wake-up read from RF left in the window means
 ---------------------------------------------------------

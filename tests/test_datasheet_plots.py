@@ -37,3 +37,12 @@ def test_missing_run_fails(tmp_path):
     with pytest.raises(datasheet_plots.PlotError):
         datasheet_plots.main([str(tmp_path), str(tmp_path / "doc"), "run"])
     assert not list((tmp_path / "doc").glob("*.png"))
+
+
+def test_command_log_is_read_and_two_logs_fail(tmp_path):
+    (tmp_path / "command.log").write_text("code = 9\nbest_code = 8\n")
+    figures = datasheet_plots.printed(tmp_path)
+    assert (figures["code"], figures["best_code"]) == (9.0, 8.0)
+    (tmp_path / "run.log").write_text("code = 3\n")
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.printed(tmp_path)

@@ -20,38 +20,43 @@ Both band edges pass through the same amplifier, detector and holds, so detector
 
 lna_core and tune_bank are drawn (layout/balsa_cells.tcl) and extracted by `signoff`. Their own configurations, signoff/lna_core.toml and signoff/tune_bank.toml, judge each block alone on its extracted netlist, the core with resistance and capacitance and the bank with capacitance. The whole-circuit benches of signoff/balsa.toml take both blocks extracted with capacitance only. The other blocks are schematic with estimated wire loads. Every row not met is listed in signoff/pending.
 
-The first table gives the rows of the drawn blocks alone, from `signoff run -j 1 signoff/lna_core.toml` and `signoff run -j 1 signoff/tune_bank.toml` on this revision's layout (extracted, IHP SG13G2 kit 0.3.0, Magic 8.3.629, ngspice 45).
+The first table gives the rows of the drawn blocks alone, from `signoff run signoff/lna_core.toml` and `signoff run signoff/tune_bank.toml` in `.ci/run` on a clean clone of commit e2b9e0f with an empty HOME (extracted; IHP SG13G2 kit 0.3.0, Magic 8.3.629, ngspice 45, signoff 1.6c). Both cells pass DRC and LVS there, and both planted bank faults are caught.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| s11 (core alone, with resistance) | at most -8 dB | -12.23 dB | -12.85 dB | -12.09 dB | -11.77 dB |
-| tune_range (bank alone) | at least 12 % | 14.26 % | 14.80 % | 14.87 % | 13.66 % |
+| s11 (core alone, with resistance) | at most -8 dB | -14.63 dB | -15.65 dB | -14.41 dB | -14.52 dB |
+| tune_range (bank alone) | at least 12 % | 14.53 % | 15.07 % | 15.15 % | 13.93 % |
 
-The second table gives each locked row's worst figure over the four corners, the eight mismatch samples and the two coil cases, with lna_core and tune_bank extracted with capacitance only and the other blocks schematic. All of it except the nf row marked by hand comes from `.ci/run` on a clean clone of commit 84d3bcb with an empty HOME (`signoff run signoff/balsa.toml`, verdict SIGNOFF OPEN; kit 0.3.0, ngspice 45), whose circuits, layout and benches are this revision's.
+The second table gives each row's worst figure over the four corners, the eight mismatch samples and the two coil cases, from `signoff run signoff/balsa.toml` in the same `.ci/run` (verdict SIGNOFF PASS, 25 of 25 rows). The whole-circuit benches take lna_core and tune_bank extracted with capacitance (extracted C) and the other blocks as schematic with estimated wire loads; signoff's own table calls these rows "met on the schematic" because not every cell is drawn. The nf row with the drawn routing comes from a scratch copy of balsa.toml that extracts both cells with resistance (`signoff sim ... noise --corner tt,ss_hot`, run build/noise_rc, same commit, outside CI), and im3_slope from `make iip3-sweep` (same commit, outside CI).
 
 | Row | Limit | Worst figure (range) | Where | Netlist |
 |---|---|---|---|---|
-| gain | at least 15 dB | 20.96 dB (20.96 to 23.41) | ss_hot | extracted C |
-| nf | at most 4.5 dB | 2.36 dB (1.62 to 2.36), M1 gate 0.77 ohm | ss_hot | extracted C |
-| nf with the drawn routing | at most 4.5 dB | 2.14 dB (M1 gate 1.29 ohm, source routing 0.85 ohm) | tt | extracted R and C, noise deck by hand |
-| s11 | at most -8 dB | -12.47 dB (-13.26 to -12.47) | ss_cold | extracted C |
-| stability | K at least 1 | 8.19 (8.19 to 9.36) | ss_hot | extracted C |
-| power | at most 10 mW | 5.604 mW (codes 0, 8 and 15 within 3 uW) | tt | extracted C |
-| tune_range | at least 12 % | 13.95 % (13.95 to 15.22) | ff_cold | extracted C |
+| gain | at least 15 dB | 22.64 dB (22.64 to 25.00) | ss_hot | extracted C |
+| nf | at most 4.5 dB | 2.28 dB (1.60 to 2.28), M1 gate 2.17 ohm | ss_hot | extracted C |
+| nf with the drawn routing | at most 4.5 dB | 2.74 dB (2.31 dB at tt), M1 gate 3.41 ohm, source routing 0.99 ohm | ss_hot | extracted R and C |
+| s11 | at most -8 dB | -14.82 dB (-16.33 to -14.82) | ss_hot | extracted C |
+| stability | K at least 1 | 6.89 (6.89 to 8.27) | ss_hot | extracted C |
+| power | at most 10 mW | 5.787 mW (codes 0, 8 and 15 within 6 uW) | tt | extracted C |
+| tune_range | at least 12 % | 14.20 % (14.20 to 15.47) | ff_cold | extracted C |
 | function_tt, cal_code | at most 1 LSB | 0 LSB at every corner | all | extracted C |
-| cal_tilt | at most 0.6 dB | 0.130 dB (0.017 to 0.130) | ss_cold | extracted C |
-| cal_code_mismatch, cal_tilt_mismatch | 1 LSB, 0.6 dB | 0 LSB in all eight samples, 0.0655 dB | tt sample 7 | extracted C |
-| cal_code_coil, cal_tilt_coil | 1 LSB, 0.6 dB | 0 LSB, 0.0662 dB | coil 0.92 | extracted C |
+| cal_tilt | at most 0.6 dB | 0.094 dB (0.022 to 0.094) | tt | extracted C |
+| cal_code_mismatch, cal_tilt_mismatch | 1 LSB, 0.6 dB | 1 LSB in samples 1, 3 and 4 and 0 in the other five, 0.125 dB | tt sample 4 | extracted C |
+| cal_code_coil, cal_tilt_coil | 1 LSB, 0.6 dB | 0 LSB, 0.049 dB | coil 0.92 | extracted C |
 | search_cycles | at most 32 | 30 | all | extracted C |
-| detector_step | at least 15 mV | 25.37 mV (25.37 to 43.43) | ss_hot | extracted C |
-| iip3 (stretch) | at least -12 dBm | 0.62 dBm | tt | extracted C |
+| mid_tilt (stretch, printed) | none | -0.130 dB at tt (-0.896 to 0.924) | tt | extracted C |
+| detector_step | at least 15 mV | 24.58 mV (24.58 to 44.93) | tt | extracted C |
+| model_gain | at most 1 dB | 0.108 dB (0.072 to 0.108) | ss_hot | model against extracted C |
+| model_tilt_yield (stretch) | at least 95 % | 100 % of 500 draws, worst draw 0.125 dB | tt | model |
+| iip3 (stretch) | at least -12 dBm | -1.17 dBm, im3_slope 3.095 | tt | extracted C |
+| im3_slope (stretch, own) | 2.8 to 3.2 | 3.088 from -45 to -30 dBm | tt | schematic |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL in Icarus |
+| flow_setup, flow_hold, flow_route | at least 0 ns, at least 0 ns, 0 | 5.084 ns, 0.169 ns, 0 | slow and fast corners, 5% derate | routed cal_sar (OpenROAD flow) |
 | comparator_offset_low, _mid, _high (own) | sigma at most 1.5 mV | 1.32, 1.05 and 1.28 mV | tt, 8 seeds | schematic |
 | hold_step_mismatch (own) | at most 1 mV | 0.606 mV | tt sample 4 | schematic |
 
-Figures that no row judges, from the same run: the least-tilt code was 8 at tt, 4 at ss_hot and ss_cold, 13 at ff_cold, 13 with the coil at 0.92 and 4 at 1.08, and the search chose it every time. The detector's offset_step was -0.089 to -0.129 step over the four corners, and the step in the gain not chosen 15.7 mV (ss_cold, higher gain) to 25.9 mV; wake_ns 20.5 ns at tt (the last window to move by 1% is the one in which wake falls at 40 ns); loaded Q 4.11 to 5.14 (failure notes, 7.3). With the tone stepped until the range flips (`make detector_sweeps`, run inside the sign-off run of commit 41f9c77 at 5 ps steps), the lower gain gave 25.1 mV a step at ss_hot and 34.4 mV at ss_cold.
+Figures that no row judges, from the same run: the least-tilt code was 9 at tt, 5 at ss_hot and ss_cold, 14 at ff_cold, 13 with the coil at 0.92 and 5 at 1.08, and the search chose it every time. In mismatch samples 1, 3 and 4 it chose code 8 against 9, where the tilts are -0.12 and +0.10 dB and the last bit's held difference of 0.13 to 0.39 mV was outweighed by the sample's comparator offset. The detector's offset_step was -0.071 to -0.096 step over the four corners, and the step in the gain not chosen 9.8 mV (ss_cold, higher gain) to 29.2 mV. The loaded Q was 4.19 to 5.25, the half-step unit 0.520 to 0.523 LSB, and wake_ns 20.5 ns at tt. The datasheet gives the rest, with its curves.
 
-That `.ci/run` took 82 minutes on 8 cores, of which the balsa spec check took 4920 s; one calibration transient took 1618 to 1653 s at the four corners and its 16-code AC sweep about 100 s. The run of commit 41f9c77 had taken 2 h 38 min, past CI's two hours; the failure notes (9.1) give the cause and the changes since (KLU, one step of 7 ps, the detector's sweeps outside CI, lighter ac and power benches). The plan's aim of under 45 minutes is not met: the fourteen calibration runs and four detector runs of about 27 minutes each make three waves on 8 cores.
+RUN_TIME_TEXT
 
 ## 2 Ports
 
@@ -111,4 +116,4 @@ The detector could not reach 15 mV a step as a bare square-law device on an rppd
 
 The comparator's input pairs are sized for offset (1.05 to 1.32 mV sigma over the input range), which makes its decision at 1 mV of input take up to 5.15 ns (ss_hot) against the plan's 2 ns. Its budget is now a decision within 10 ns, because strobe is high for a whole 20 ns cycle and comp_out is sampled on the edge that ends it.
 
-The amplifier wakes up through a transmission gate across the gate-feed resistor while wake is high, and start is sampled 50 ns after the supply is valid. The DC block is 2.4 pF rather than 3 pF, which centres the input match with the drawn gate wiring. The detector takes the tank through 62 fF, so that det stays above the output mirror's saturation at the drawn core's gain. These are recorded in the failure notes.
+The amplifier wakes up through a transmission gate across the gate-feed resistor while wake is high, and start is sampled 50 ns after the supply is valid. At ss_cold the core current comes within 1% of its final value 53.3 ns after the supply is valid (power bench, extracted), 3.3 ns after start is sampled, so the wake-up ends before the calibration's first held reading (60 ns after the launch edge) rather than before start. The DC block is 2.4 pF rather than 3 pF, which centres the input match with the drawn gate wiring. The detector takes the tank through 62 fF, so that det stays above the output mirror's saturation at the drawn core's gain. These are recorded in the failure notes.
