@@ -324,6 +324,24 @@ Fix
    (`signoff sim signoff/balsa.toml detector` at the four corners, commit
    3b6126e's cells).
 
+4.9 Slow settling after cal_en at slow and cold
+-----------------------------------------------
+Symptom
+   The env_detector bench settles to 0.5 mV 50.3 ns after cal_en rises at
+   slow_cold in the higher gain and 49.5 ns in the lower, against the
+   block budget of 40 ns (``signoff sim benches/crossings.toml
+   env_detector``, run build/crossings, commit 3b6126e). slow_cold is the
+   sign-off corner ss_cold. The other crossings settle in 23.2 to 35.9 ns.
+Cause
+   Not yet found. The gain mirrors start from off (pg parked at vdd), and
+   at -40 C with slow transistors the detector's own drain node and the
+   filter take longer to reach their operating point.
+Fix
+   None yet, and no attempt has been made. The range step holds det
+   three clock cycles (60 ns) after cal_en rises, and the calibration at
+   ss_cold chooses the least-tilt code with a range-step difference of
+   -234 mV, so the miss costs no code there. It stays in signoff/pending.
+
 5 Track-and-hold and comparator
 ===============================
 
