@@ -333,9 +333,8 @@ Symptom
    env_detector``, run build/crossings, commit 3b6126e). slow_cold is the
    sign-off corner ss_cold. The other crossings settle in 23.2 to 35.9 ns.
 Cause
-   Not yet found. The gain mirrors start from off (pg parked at vdd), and
-   at -40 C with slow transistors the detector's own drain node and the
-   filter take longer to reach their operating point.
+   Not investigated. The gain mirrors start from off (pg parked at vdd),
+   so every node of the filter starts from rest when cal_en rises.
 Fix
    None yet, and no attempt has been made. The range step holds det
    three clock cycles (60 ns) after cal_en rises, and the calibration at
