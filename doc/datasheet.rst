@@ -143,7 +143,9 @@ ff_cold (ff, 1.32 V, -40 C, bcs).
 
 The figures of this datasheet come from the runs in the table below. All
 runs are of commit e2b9e0f's circuits and layout, on IHP SG13G2 kit 0.3.0
-with ngspice 45, Magic 8.3.629 and signoff 1.6c.
+with ngspice 45, Magic 8.3.629 and signoff 1.6c. The same ``.ci/run`` on
+commit 2090f1b, whose iip3 bench steps at 5 ps rather than 2.5 ps, gave
+every figure again to the last digit except the intercept.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +300,7 @@ estimated wire loads.
      - CI
    * - Input third-order intercept (stretch)
      - at least -12 dBm
-     - -1.17 dBm
+     - -1.17 dBm (-1.18 dBm at 5 ps steps, CI of 2090f1b)
      - tt
      - extracted C
      - CI

@@ -158,7 +158,8 @@ Result
    5 ps the same bench reads -1.18, -1.35 and -1.66 dBm and an im3_slope
    of 3.094 (a copy of the deck at tt, extracted), against -1.17, -1.35,
    -1.65 dBm and 3.095 at 2.5 ps, so the bench steps at 5 ps and the sweep
-   keeps 2.5 ps.
+   keeps 2.5 ps. The whole `.ci/run` of commit 2090f1b then took 2362 s
+   (39.4 minutes, the spec check 2229 s) and read -1.18 dBm.
 
 2.7 A late wake-up read from RF left in the window means
 ---------------------------------------------------------

@@ -47,7 +47,7 @@ The second table gives each row's worst figure over the four corners, the eight 
 | detector_step | at least 15 mV | 24.58 mV (24.58 to 44.93) | tt | extracted C |
 | model_gain | at most 1 dB | 0.108 dB (0.072 to 0.108) | ss_hot | model against extracted C |
 | model_tilt_yield (stretch) | at least 95 % | 100 % of 500 draws, worst draw 0.125 dB | tt | model |
-| iip3 (stretch) | at least -12 dBm | -1.17 dBm, im3_slope 3.095 | tt | extracted C |
+| iip3 (stretch) | at least -12 dBm | -1.17 dBm, im3_slope 3.095 (2.5 ps); -1.18 dBm, 3.094 at the bench's 5 ps in the run of 2090f1b | tt | extracted C |
 | im3_slope (stretch, own) | 2.8 to 3.2 | 3.088 from -45 to -30 dBm | tt | schematic |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL in Icarus |
 | flow_setup, flow_hold, flow_route | at least 0 ns, at least 0 ns, 0 | 5.084 ns, 0.169 ns, 0 | slow and fast corners, 5% derate | routed cal_sar (OpenROAD flow) |
@@ -56,7 +56,7 @@ The second table gives each row's worst figure over the four corners, the eight 
 
 Figures that no row judges, from the same run: the least-tilt code was 9 at tt, 5 at ss_hot and ss_cold, 14 at ff_cold, 13 with the coil at 0.92 and 5 at 1.08, and the search chose it every time. In mismatch samples 1, 3 and 4 it chose code 8 against 9, where the tilts are -0.12 and +0.10 dB and the last bit's held difference of 0.13 to 0.39 mV was outweighed by the sample's comparator offset. The detector's offset_step was -0.071 to -0.096 step over the four corners, and the step in the gain not chosen 9.8 mV (ss_cold, higher gain) to 29.2 mV. The loaded Q was 4.19 to 5.25, the half-step unit 0.520 to 0.523 LSB, and wake_ns 20.5 ns at tt. The datasheet gives the rest, with its curves.
 
-RUN_TIME_TEXT
+`.ci/run` on a clean clone of commit 2090f1b, whose circuits, layout and benches are this revision's, took 2362 s (39.4 minutes) on 8 cores with nothing else running, of which the balsa spec check took 2229 s and its faults 88 s; all three configurations ended SIGNOFF PASS. It repeated every figure above to the last digit except iip3, whose bench now steps at 5 ps rather than 2.5 ps: -1.18 dBm with an im3_slope of 3.094. One calibration run, the 670 ns transient with its 16-code AC sweep, took 840 to 933 s with eight runs side by side (run of e2b9e0f). The run of e2b9e0f took 3071 s, because its 2.5 ps iip3 bench started last (failure notes, 2.6).
 
 ## 2 Ports
 
