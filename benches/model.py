@@ -490,8 +490,9 @@ def main():
     code, tilt = bm.calibrate(circuit, search)
     amplify_tilts = bm.tilts_db(circuit, "amplify")
     model_gain = float(bm.gain_db(bm.F_MID, circuit, code))
-    yield_pct, _, worst_tilt = bm.tilt_yield_pct(circuit, search)
-    write_draws(folder / "model_draws.txt", *bm.calibrated_draws(circuit, search))
+    codes, tilts = bm.calibrated_draws(circuit, search)
+    yield_pct, worst_tilt = bm.yield_of_tilts(tilts)
+    write_draws(folder / "model_draws.txt", codes, tilts)
 
     # the transistors at the model's code
     log = deck.run(ac_deck(ROOT, detector["range"]), folder, "model_ac")

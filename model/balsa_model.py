@@ -677,9 +677,15 @@ def calibrated_draws(circuit, search, draws=DRAWS, seed=SEED, drawn=Drawn()):
     return codes, tilts
 
 
+def yield_of_tilts(tilts):
+    """Share of calibrated tilts under TILT_LIMIT_DB, and the largest tilt."""
+    passed = sum(abs(tilt) < TILT_LIMIT_DB for tilt in tilts)
+    return 100.0 * passed / len(tilts), max(abs(tilt) for tilt in tilts)
+
+
 def tilt_yield_pct(circuit, search, draws=DRAWS, seed=SEED, drawn=Drawn()):
     """Share of mismatch draws whose calibrated tilt is under TILT_LIMIT_DB,
     with the codes chosen and the largest tilt."""
     codes, tilts = calibrated_draws(circuit, search, draws, seed, drawn)
-    passed = sum(abs(tilt) < TILT_LIMIT_DB for tilt in tilts)
-    return 100.0 * passed / draws, codes, max(abs(tilt) for tilt in tilts)
+    yield_pct, worst = yield_of_tilts(tilts)
+    return yield_pct, codes, worst

@@ -340,6 +340,13 @@ def test_yield_is_empty_when_the_search_state_sits_five_steps_away():
     assert worst > bm.TILT_LIMIT_DB
 
 
+def test_yield_of_tilts_counts_both_signs_in_either_order():
+    inside, outside = 0.5 * bm.TILT_LIMIT_DB, -2.0 * bm.TILT_LIMIT_DB
+    assert bm.yield_of_tilts([inside, outside, inside, inside]) == (75.0, -outside)
+    assert bm.yield_of_tilts([outside, inside, inside, inside]) == (75.0, -outside)
+    assert bm.yield_of_tilts([-inside, inside]) == (100.0, inside)
+
+
 def test_yield_draws_repeat_with_the_seed():
     circuit, search = case_circuit()
     assert bm.tilt_yield_pct(circuit, search, draws=20) == bm.tilt_yield_pct(circuit, search, draws=20)
