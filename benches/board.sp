@@ -11,6 +11,17 @@ r1 mid b {6.2832*2.44e9*l/15}
 .ends bond_coil
 
 * ------------------------------------------------------------------------------
+* Package
+* ------------------------------------------------------------------------------
+* The bench supply sits on the board. vdd reaches the IP through a 1 nH
+* bondwire and vss returns through a 0.3 nH downbond, each with a Q of 15
+* at 2.44 GHz. The 50 ohm source, Lg and Ls return to the board's ground.
+.subckt package vdd_board gnd_board vdd vss l_vdd=1n l_vss=0.3n
+xbondvdd vdd_board vdd bond_coil l={l_vdd}
+xbondvss vss gnd_board bond_coil l={l_vss}
+.ends package
+
+* ------------------------------------------------------------------------------
 * Mixer input
 * ------------------------------------------------------------------------------
 * The 2 kohm is noiseless because its noise belongs to the mixer.

@@ -10,11 +10,14 @@ rs      src in 50 temp=16.85
 xlg     in rf_in bond_coil l=9.3n
 xls     rf_s 0 bond_coil l=0.55n
 
+* package between the bench supply and the IP's rails
+xpkg    vdd 0 vdd_ip vss_ip package
+
 * logic outputs through kit buffers, then the IP and the mixer input
 xlogic  c3i c2i c1i c0i hsi rgi toi tli thi sli sti cei
 +       code3 code2 code1 code0 half_step range tone_hi track_lo track_hi select strobe cal_en
-+       vdd 0 logic_buffers
-xbwake  wake wki vdd 0 sg13g2_buf_2
++       vdd_ip vss_ip logic_buffers
+xbwake  wake wki vdd_ip vss_ip sg13g2_buf_2
 xdut    rf_in rf_s tank iref wake code3 code2 code1 code0 half_step cal_en range
-+       track_lo track_hi select strobe comp_out vdd 0 balsa
-xmix    tank 0 mixer_load
++       track_lo track_hi select strobe comp_out vdd_ip vss_ip balsa
+xmix    tank vss_ip mixer_load

@@ -73,21 +73,41 @@ xm1_15  drain1 gate rf_s vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
 * 140 um keeps the pole at drain1 above 10 GHz and M2 saturated with
 * 0.25 V of tank swing at 1.08 V; two fingers a unit like M1, the tank on
 * the middle strip to keep its junction small
-xm2_0   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
-xm2_1   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
-xm2_2   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
-xm2_3   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
-xm2_4   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
-xm2_5   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
-xm2_6   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
-xm2_7   tank vdd drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_0   tank g2 drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_1   tank g2 drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_2   tank g2 drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_3   tank g2 drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_4   tank g2 drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_5   tank g2 drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_6   tank g2 drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
+xm2_7   tank g2 drain1 vss sg13_lv_nmos w=17.5u l=0.13u ng=2 rfmode=1
 
 * ------------------------------------------------------------------------------
-* Cascode gate and supply decoupling
+* Cascode gate
 * ------------------------------------------------------------------------------
-* M2's gate sits on vdd itself; a series resistor here left 48 ohm of
-* reactance at the gate and cost a third of the tank's Q
-xcdec   vdd vss cap_cmim w=30u l=30u
+* M2's gate is biased from vdd but decoupled to M1's source, so the stack
+* keeps one RF reference. M1's current returns to the board through Ls and
+* then through the package to the chip's rails, which move by that current
+* times the bondwires' reactance. With the gate on vdd, or decoupled to vss,
+* that movement drove the cascode's gate and K fell to 0.45 at 5.6 GHz.
+* 2.2 kohm with 2.4 pF settles in 5 ns; the bottom plate is on rf_s.
+xrg2    vdd g2 vss rppd w=0.5u l=4u
+xcg2    g2 rf_s cap_cmim w=40u l=40u
+
+* ------------------------------------------------------------------------------
+* Supply decoupling
+* ------------------------------------------------------------------------------
+* The bank's capacitance returns to vss, so the tank's circulating current
+* crosses from vss to vdd here rather than through the package. 9.6 pF
+* direct and 4.8 pF through 8 ohm, which damps the rails' resonance with the
+* 1.3 nH package loop near 1.2 GHz from 68 to 42 ohm.
+xcsup0  vdd vss cap_cmim w=40u l=40u
+xcsup1  vdd vss cap_cmim w=40u l=40u
+xcsup2  vdd vss cap_cmim w=40u l=40u
+xcsup3  vdd vss cap_cmim w=40u l=40u
+xcsupd0 vdd sup_damp cap_cmim w=40u l=40u
+xcsupd1 vdd sup_damp cap_cmim w=40u l=40u
+xrsupd  sup_damp vss vss rsil w=20u l=22u
 
 * ------------------------------------------------------------------------------
 * Tank damping

@@ -7,10 +7,11 @@
 * ------------------------------------------------------------------------------
 * Fixed tank capacitance
 * ------------------------------------------------------------------------------
-* 1.11 pF centres the tank between codes 7 and 8, half-step unit out, at
-* 2 nH with the extracted bank and core, the detector, mixer and
-* inter-block wiring
-xcfix   tank vss cap_cmim w=27.25u l=27.25u
+* Returned to vdd like the coil, so that its share of the circulating
+* current stays on chip. 1.11 pF centres the tank between codes 7 and 8,
+* half-step unit out, at 2 nH with the extracted bank and core, the
+* detector, mixer and inter-block wiring
+xcfix   tank vdd cap_cmim w=27.25u l=27.25u
 
 * ------------------------------------------------------------------------------
 * Drain bias from the complement of each bit
