@@ -13,6 +13,8 @@
 vdd     vdd 0 {vdd}
 iref    vdd iref 250u
 vsrc    src 0 dc 0 ac 1
+* probe between the IP's rails, idle but in the package check below
+ipkg    vss_ip vdd_ip dc 0 ac 0
 * port 2 at the tank through a DC block, so the tank keeps its bias
 vport2  p2 0 dc 0 ac 0
 rport2  p2 p2r 50
@@ -37,10 +39,25 @@ vce     cei 0 0
 .control
 * only the port vectors: with every node kept, 64 sweeps of the extracted
 * netlist passed 7 GB and the run was killed
-save in src tank vport2#branch
+save in src tank vport2#branch vdd vdd_ip vss_ip l.xpkg.xbondvdd.l1#branch l.xpkg.xbondvss.l1#branch
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+
+* package check: 1 A between the IP's rails at 0.1 GHz, and each bondwire's
+* inductance from the voltage across it over its own current
+alter vsrc acmag=0
+alter ipkg acmag=1
+ac lin 1 0.1e9 0.1e9
+let package_vdd_nh = imag((v(vdd) - v(vdd_ip))/l.xpkg.xbondvdd.l1#branch)/(2*pi*0.1e9)*1e9
+let package_vss_nh = imag(v(vss_ip)/l.xpkg.xbondvss.l1#branch)/(2*pi*0.1e9)*1e9
+echo "package_vdd_nh = $&package_vdd_nh"
+echo "package_vss_nh = $&package_vss_nh"
+alter ipkg acmag=0
+* end of the package check
+
+* the loop's vectors live in the const plot, which every sweep can see
+setplot const
 * the code is set by altering the four code sources, not by alterparam and
 * reset: each reset of the extracted netlist kept about 0.5 GB
 let vsup = @vdd[dc]

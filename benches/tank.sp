@@ -1,5 +1,5 @@
 * ==============================================================================
-* tank.sp  Tank capacitance per code and its move with cal_en
+* tank.sp  Tank capacitance per code, package shift and cal_en move
 * ==============================================================================
 .include benches/board.sp
 .include cells/balsa.sp
@@ -14,7 +14,9 @@
 vdd     vdd 0 {vdd}
 iref    vdd iref 250u
 vsrc    src 0 dc 0 ac 0
-itank   0 tank dc 0 ac 1
+* 1 A across the coil's terminals, so that the coil sees the rest of the
+* tank in parallel, the path from vss_ip back through the package included
+itank   vdd_ip tank dc 0 ac 1
 * a second coil alone gives the coil's admittance at this temperature, which
 * is taken off the tank's to leave the capacitance of everything else
 vcoil   coilref 0 dc 0 ac 1
@@ -48,7 +50,7 @@ while half >= 0
     alterparam code = $code_now
     reset
     ac lin 1 2.44e9 2.44e9
-    let y_rest = 1/v(tank) + i(vcoil)
+    let y_rest = 1/(v(tank) - v(vdd_ip)) + i(vcoil)
     let c_ff = imag(y_rest)/(2*pi*2.44e9)*1e15
     echo "c_ff_half$half_now""_code$code_now = $&c_ff"
     if $half_now = 1
@@ -59,7 +61,7 @@ while half >= 0
         set c8_off_ff = "$&c_ff"
         * the coil's susceptance over the tank's conductance is the loaded Q
         * at the code that centres the tank, whatever the cap corner
-        let q_loaded = imag(i(vcoil))/real(1/v(tank))
+        let q_loaded = imag(i(vcoil))/real(1/(v(tank) - v(vdd_ip)))
         echo "q_loaded = $&q_loaded"
       end
       if $code_now = 15
@@ -81,7 +83,7 @@ alterparam code = 8
 alterparam enable = 1
 reset
 ac lin 1 2.44e9 2.44e9
-let y_rest = 1/v(tank) + i(vcoil)
+let y_rest = 1/(v(tank) - v(vdd_ip)) + i(vcoil)
 let c8_on_ff = imag(y_rest)/(2*pi*2.44e9)*1e15
 
 let lsb_ff = ($c15_ff - $c0_ff)/15
@@ -92,5 +94,51 @@ echo "lsb_ff = $&lsb_ff"
 echo "range_pct = $&range_pct"
 echo "detector_shift_lsb = $&detector_shift_lsb"
 echo "half_step_lsb = $&half_step_lsb"
+
+* ------------------------------------------------------------------------------
+* Resonance with the package and on ideal rails
+* ------------------------------------------------------------------------------
+* Code 8 while amplifying. The bondwires are then shorted by alter, and the
+* codes are set on their sources from here on, because a reset would
+* restore the bondwires.
+alterparam enable = 0
+reset
+ac lin 281 1.8e9 3.2e9
+let y_im = imag(1/(v(tank) - v(vdd_ip)))
+meas ac f_package when y_im=0 cross=1
+set f_package_now = "$&f_package"
+alter @l.xpkg.xbondvdd.l1[inductance] = 1e-15
+alter @l.xpkg.xbondvss.l1[inductance] = 1e-15
+alter @r.xpkg.xbondvdd.r1[resistance] = 1e-6
+alter @r.xpkg.xbondvss.r1[resistance] = 1e-6
+ac lin 281 1.8e9 3.2e9
+let y_im = imag(1/(v(tank) - v(vdd_ip)))
+meas ac f_ideal when y_im=0 cross=1
+let resonance_ghz = $f_package_now/1e9
+let resonance_ideal_ghz = f_ideal/1e9
+let package_shift_pct = 100*($f_package_now/f_ideal - 1)
+echo "resonance_ghz = $&resonance_ghz"
+echo "resonance_ideal_ghz = $&resonance_ideal_ghz"
+echo "package_shift_pct = $&package_shift_pct"
+
+let vsup = @vdd[dc]
+set vsup_now = "$&vsup"
+alter vc3 dc = 0
+alter vc2 dc = 0
+alter vc1 dc = 0
+alter vc0 dc = 0
+ac lin 1 2.44e9 2.44e9
+let y_rest = 1/(v(tank) - v(vdd_ip)) + i(vcoil)
+let c0_ideal_ff = imag(y_rest)/(2*pi*2.44e9)*1e15
+set c0_ideal_now = "$&c0_ideal_ff"
+alter vc3 dc = $vsup_now
+alter vc2 dc = $vsup_now
+alter vc1 dc = $vsup_now
+alter vc0 dc = $vsup_now
+ac lin 1 2.44e9 2.44e9
+let y_rest = 1/(v(tank) - v(vdd_ip)) + i(vcoil)
+let c15_ideal_ff = imag(y_rest)/(2*pi*2.44e9)*1e15
+let range_ideal_pct = 100*(c15_ideal_ff - $c0_ideal_now)/(c15_ideal_ff + $c0_ideal_now)
+echo "range_ideal_pct = $&range_ideal_pct"
 .endc
 .end

@@ -62,6 +62,13 @@ proc via {n x y {pad_height 0.5}} {
     rect via$n [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# via arrays between metal n and n+1 over a region
+proc via_bar {n x1 y1 x2 y2} {
+    rect metal$n [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    rect metal[expr {$n + 1}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    rect via$n $x1 $y1 $x2 $y2
+}
+
 proc stack {from to x y} {
     for {set n $from} {$n < $to} {incr n} { via $n $x $y }
 }
@@ -180,6 +187,23 @@ proc res_terminal {x y length side} {
     return $ty
 }
 
+# Low-ohm resistor end: Metal2 carried 1.5 um out from the head, then via
+# arrays up to metal top, returning the arrays' centre. With single cuts the
+# extracted ends added 20 and 39 ohm to xrdamp's 580.
+proc res_stack {x y length side top} {
+    set head [expr {$y + $side * ($length / 2.0 + 0.2)}]
+    set far  [expr {$head + $side * 1.5}]
+    set y1 [expr {min($head, $far)}]
+    set y2 [expr {max($head, $far)}]
+    rect metal2 [expr {$x - 0.45}] $y1 [expr {$x + 0.45}] $y2
+    for {set n 2} {$n < min($top, 5)} {incr n} {
+        via_bar $n [expr {$x - 0.35}] [expr {$y1 + 0.1}] [expr {$x + 0.35}] [expr {$y2 - 0.1}]
+    }
+    set middle [expr {($y1 + $y2) / 2.0}]
+    if {$top == 6} { via 5 $x $middle }
+    return $middle
+}
+
 proc res_ring_tie {x y width top} {
     set rx [expr {$x - $width / 2.0 - 0.56}]
     rect metal1 [expr {$rx - 0.15}] [expr {$y - 0.3}] [expr {$rx + 0.15}] [expr {$y + 0.3}]
@@ -231,6 +255,23 @@ load lna_core
 box values 0 0 0 0
 
 # ------------------------------------------------------------------------------
+# Floorplan (um)
+# ------------------------------------------------------------------------------
+# M1's row runs over the DC block, M2's row sits on its right half and the g2
+# capacitor on its left half. The bias and start-up devices stand left of the
+# rows, and the supply decoupling covers all of them.
+set row_m1_x      0.0
+set row_m2_x     45.0      ;# each M2 unit over an M1 unit
+set bias_x1     -31.2      ;# left end of the bias buses
+set spine_x      -1.5      ;# vss spine on Metal4, left of the rows
+set g2_x         44.0      ;# TopVia1 1.12 or more off xcg2's MIM
+set rdamp_x      97.5
+set decap_side   40.0
+set decap_pitch  42.0      ;# Metal5 of two nets 0.8 apart (M5.f 0.6)
+set decap_x0    -10.0      ;# centre of the left column
+set decap_y0     71.0      ;# centre of the lower row
+
+# ------------------------------------------------------------------------------
 # Rows of 2-finger units
 # ------------------------------------------------------------------------------
 # Row M1: dummy, 8 M1, Mb, 8 M1, dummy, so the mirror sits at the row's
@@ -254,15 +295,16 @@ set track_source {-1.0 -0.45}
 set track_mid    {-0.2 0.2}
 set track_gate   [expr {-($unit_finger / 2.0 + $bar_offset)}]
 
-proc unit_row {prefix y roles} {
-    global unit_pitch unit_nf unit_finger track_drain track_source track_mid track_gate bar_offset bar_half finger_pitch
+proc unit_x {row_x index} { global unit_pitch; return [expr {$row_x + 2.5 + $index * $unit_pitch}] }
+
+proc unit_row {prefix row_x y roles} {
+    global unit_nf unit_finger track_drain track_source track_mid bar_offset bar_half finger_pitch
     set half_x [expr {$unit_nf / 2.0 * $finger_pitch + 0.1}]
     set half_y [expr {$unit_finger / 2.0 + $bar_offset + $bar_half}]
     set index 0
     foreach role $roles {
-        set x [expr {2.5 + $index * $unit_pitch}]
+        set x [unit_x $row_x $index]
         mos sg13_lv_nmos ${prefix}_$index $x $y $unit_nf $unit_finger 0
-        set gate_y [expr {$y + $track_gate}]
         switch $role {
             dummy {
                 # every terminal shorted on Metal2, then Metal1 to the tie below
@@ -295,119 +337,60 @@ proc unit_row {prefix y roles} {
     }
 }
 
-unit_row m1row $row_m1_y $row_m1
-unit_row m2row $row_m2_y $row_m2
+unit_row m1row $row_m1_x $row_m1_y $row_m1
+unit_row m2row $row_m2_x $row_m2_y $row_m2
 
 # row tracks: drain, source and gate across the active units
-set m1_x1 7.5;  set m1_x2 87.5
-set m2_x1 7.5;  set m2_x2 42.5
+set m1_x1 [unit_x $row_m1_x 1];  set m1_x2 [unit_x $row_m1_x 17]
+set m2_x1 [unit_x $row_m2_x 1];  set m2_x2 [unit_x $row_m2_x 8]
+set mb_x  [unit_x $row_m1_x 9]
 proc row_track {y span x1 x2} {
     rect metal3 [expr {$x1 - 1.9}] [expr {$y + [lindex $span 0]}] [expr {$x2 + 1.9}] [expr {$y + [lindex $span 1]}]
 }
-row_track $row_m1_y $track_drain  $m1_x1 100.5
+row_track $row_m1_y $track_drain  $m1_x1 $m1_x2
 row_track $row_m1_y $track_source $m1_x1 $m1_x2
-hwire metal3 [expr {$row_m1_y + $track_gate}] [expr {-6.0}] [expr {$m1_x2 + 1.8}] 0.3
+hwire metal3 [expr {$row_m1_y + $track_gate}] $bias_x1 [expr {$m1_x2 + 1.8}] 0.3
 # M1's gate track widens under the row into the strap of the DC block
 set gate_strap [list [expr {$track_gate - 0.93}] [expr {$track_gate + 0.15}]]
 rect metal3 [expr {$m1_x1 - 1.9}] [expr {$row_m1_y + [lindex $gate_strap 0]}] [expr {$m1_x2 + 1.9}] [expr {$row_m1_y + [lindex $gate_strap 1]}]
-row_track $row_m2_y $track_drain  $m2_x1 148.0
-row_track $row_m2_y $track_source $m2_x1 100.5
-hwire metal3 [expr {$row_m2_y + $track_gate}] [expr {-10.0}] [expr {$m2_x2 + 1.8}] 0.3
+row_track $row_m2_y $track_source $m2_x1 $m2_x2
+# the tank track runs on to the damping resistor, doubled on Metal4
+row_track $row_m2_y $track_drain $m2_x1 [expr {$rdamp_x - 1.6}]
+lassign $track_drain drain_low drain_high
+rect metal4 [expr {$m2_x1 - 1.9}] [expr {$row_m2_y + $drain_low}] [expr {$rdamp_x + 0.3}] [expr {$row_m2_y + $drain_high}]
+rect via3 [expr {$m2_x1 - 1.7}] [expr {$row_m2_y + $drain_low + 0.12}] [expr {$m2_x2 + 1.7}] [expr {$row_m2_y + $drain_high - 0.12}]
 
-# substrate ties below, between and above the rows
+# substrate ties below, between and above the rows, joined on the spine
 set tap_y [list [expr {-3.0 - $grow}] [expr {9.0 + $grow}] [expr {15.6 + 3 * $grow}]]
-foreach ty $tap_y tap_end {95.5 95.5 50.5} { tap_strip -0.5 $tap_end $ty }
-foreach ty $tap_y { rect metal1 -14.5 [expr {$ty - 0.2}] 0.0 [expr {$ty + 0.2}] }
+foreach ty $tap_y {
+    tap_strip -0.5 95.5 $ty
+    rect metal1 [expr {$spine_x - 0.15}] [expr {$ty - 0.2}] -0.5 [expr {$ty + 0.2}]
+    stack 1 4 $spine_x $ty
+}
 
 # ------------------------------------------------------------------------------
-# Buses under the devices (Metal3)
+# drain1 and the mirror
 # ------------------------------------------------------------------------------
-set bus_x1 -50.0
-set bus_x2 148.0
-set bus(gate)    [expr {20.0 + 3 * $grow}]
-set bus(iref)    [expr {21.2 + 3 * $grow}]
-set bus(vdd)     [expr {22.4 + 3 * $grow}]
-set bus(vss)     [expr {23.6 + 3 * $grow}]
-set bus(wake)    [expr {24.8 + 3 * $grow}]
-set bus(wake_b)  [expr {26.0 + 3 * $grow}]
-# each bus ends at its last tap, to keep gate and iref short
-set bus_end(gate)   2.0
-set bus_end(iref)   50.0
-set bus_end(vdd)    $bus_x2
-set bus_end(vss)    $bus_x2
-set bus_end(wake)   -15.0
-set bus_end(wake_b) -15.0
-foreach net {gate iref vdd vss wake wake_b} { hwire metal3 $bus($net) $bus_x1 $bus_end($net) }
-
-# trunks from the rows
-drop -6.0  [expr {$row_m1_y + $track_gate}] $bus(gate)
-drop -10.0 [expr {$row_m2_y + $track_gate}] $bus(vdd)
-foreach ty $tap_y { stack 1 3 -14.0 $ty }
-drop -14.0 [lindex $tap_y 0] $bus(vss)
-foreach ty [lrange $tap_y 1 end] { via 3 -14.0 $ty }
-
-# drain1 joins the M1 drains and the M2 sources right of the rows and
-# through a wide Metal4 strap at every M2 unit. The single drop alone left
-# 35 ohm between M1 and M2, which raised the Miller load on M1's gate.
-drop 100.0 [expr {$row_m1_y + 0.725}] [expr {$row_m2_y - 0.725}]
+# drain1 joins the M1 drains and the M2 sources through a wide Metal4 strap at
+# every M2 unit, and M1's drain track is doubled on Metal4 for the units of
+# the left half. A single drop had left 35 ohm between M1 and M2, which raised
+# the Miller load on M1's gate.
 set strap_half 1.0
 for {set unit 1} {$unit <= 8} {incr unit} {
-    set x [expr {2.5 + $unit * $unit_pitch}]
+    set x [unit_x $row_m2_x $unit]
     set y1 [expr {$row_m1_y + [lindex $track_drain 0]}]
     set y2 [expr {$row_m2_y + [lindex $track_source 1]}]
     rect metal4 [expr {$x - $strap_half}] $y1 [expr {$x + $strap_half}] $y2
-    foreach {v1 v2} [list [expr {$y1 + 0.12}] [expr {$row_m1_y + [lindex $track_drain 1] - 0.12}] \
-                          [expr {$row_m2_y + [lindex $track_source 0] + 0.12}] [expr {$y2 - 0.12}]] {
-        rect via3 [expr {$x - $strap_half + 0.1}] $v1 [expr {$x + $strap_half - 0.1}] $v2
-    }
+    rect via3 [expr {$x - $strap_half + 0.1}] [expr {$row_m2_y + [lindex $track_source 0] + 0.12}] [expr {$x + $strap_half - 0.1}] [expr {$y2 - 0.12}]
 }
+rect metal4 [expr {$m1_x1 - 1.9}] [expr {$row_m1_y + $drain_low}] [expr {$m1_x2 + 1.9}] [expr {$row_m1_y + $drain_high}]
+rect via3 [expr {$m1_x1 - 1.7}] [expr {$row_m1_y + $drain_low + 0.12}] [expr {$m1_x2 + 1.7}] [expr {$row_m1_y + $drain_high - 0.12}]
 
-# mirror: drain and gate up to iref, source down to the tie
-set mb_x 47.5
-drop [expr {$mb_x + 1.2}] [expr {$row_m1_y - $track_gate}] $bus(iref)
-hwire metal3 [expr {$row_m1_y - $track_gate}] $mb_x [expr {$mb_x + 1.2}] 0.3
+# mirror: drain and gate up to the iref bus, source down to the tie
+set iref_y 7.0
+vwire metal3 $mb_x [expr {$row_m1_y - $track_gate}] $iref_y 0.3
 drop [expr {$mb_x - 1.0}] $row_m1_y [lindex $tap_y 0] 0.4
 stack 1 3 [expr {$mb_x - 1.0}] [lindex $tap_y 0]
-
-# ------------------------------------------------------------------------------
-# Wake inverter and start-up bypass
-# ------------------------------------------------------------------------------
-set dev_y [expr {38.5 + 3 * $grow}]   ;# 2.5 up for the bypass's 10 um fingers
-mos sg13_lv_pmos xwkp -46.0 $dev_y 1 2.0 1
-mos_drops -46.0 $dev_y 1 2.0 $bus(wake_b) $bus(wake) $bus(vdd) $bus(vdd)
-mos sg13_lv_nmos xwkn -40.0 $dev_y 1 1.0 1
-mos_drops -40.0 $dev_y 1 1.0 $bus(wake_b) $bus(wake) $bus(vss) $bus(vss)
-mos sg13_lv_nmos xbypn -32.0 $dev_y 5 10.0 1
-mos_drops -32.0 $dev_y 5 10.0 $bus(iref) $bus(wake) $bus(gate) $bus(vss)
-mos sg13_lv_pmos xbypp -20.0 $dev_y 6 10.0 1
-mos_drops -20.0 $dev_y 6 10.0 $bus(iref) $bus(wake_b) $bus(gate) $bus(vdd)
-
-# ------------------------------------------------------------------------------
-# Gate feed
-# ------------------------------------------------------------------------------
-set rfeed_x 0.0
-set rfeed_l 18.0
-set rfeed_y [expr {45.0 + 3 * $grow}]
-place rppd xrfeed $rfeed_x $rfeed_y w 0.5 l $rfeed_l bar 0
-set r1_y [res_terminal $rfeed_x $rfeed_y $rfeed_l 1]
-set r2_y [res_terminal $rfeed_x $rfeed_y $rfeed_l -1]
-hwire metal3 $r1_y $rfeed_x [expr {$rfeed_x + 1.5}] 0.4
-drop [expr {$rfeed_x + 1.5}] $r1_y $bus(iref)
-drop $rfeed_x $r2_y $bus(gate)
-drop [res_ring_tie $rfeed_x $rfeed_y 0.5 3] $rfeed_y $bus(vss)
-
-# ------------------------------------------------------------------------------
-# Bias and supply capacitors
-# ------------------------------------------------------------------------------
-proc cap_drops {pads top_bus bottom_bus} {
-    lassign $pads tx ty bx by
-    if {$top_bus ne {}} { via 3 $tx $ty; drop $tx $ty $top_bus }
-    if {$bottom_bus ne {}} { via 3 $bx $by; drop $bx $by $bottom_bus }
-}
-set pads [cap xcbias 25.0 [expr {52.0 + 3 * $grow}] r w 20 l 20]
-cap_drops $pads $bus(iref) $bus(vss)
-set pads [cap xcdec 66.0 [expr {57.0 + 3 * $grow}] r w 30 l 30]
-cap_drops $pads $bus(vdd) $bus(vss)
 
 # ------------------------------------------------------------------------------
 # DC block under the M1 row
@@ -415,8 +398,8 @@ cap_drops $pads $bus(vdd) $bus(vss)
 # The 40 um square is drawn as four 20 um plates in a row under M1. Their
 # bottom plates join a Metal5 strap that reaches the gate track through Via4
 # and Via3 arrays, and the source track gets a Metal4 strap the same way, so
-# the RF gate and source paths stay short and wide. Both straps break where the mirror's source drops to the
-# tie, because the drop is on Metal4 too.
+# the RF gate and source paths stay short and wide. Both straps break where
+# the mirror's source drops to the tie, because the drop is on Metal4 too.
 set block_side   20.0     ;# four plates make the 40 um square of the schematic
 set block_pitch  24.5     ;# spread along the whole strap
 set block_y      [expr {-6.6 - $block_side / 2.0}]   ;# top edge on the Metal5 strap
@@ -436,7 +419,7 @@ foreach segment $segments {
     lassign $gate_strap y1 y2
     rect via4 [expr {$x1 + 0.2}] [expr {$row_m1_y + $y1 + 0.12}] [expr {$x2 - 0.2}] [expr {$row_m1_y + $y2 - 0.12}]
 }
-port_label rf_in metal6 $block_x0 $block_y
+port_label rf_in metal6 $mb_x $block_y
 
 # ------------------------------------------------------------------------------
 # Source strap on TopMetal1
@@ -454,7 +437,7 @@ foreach segment $segments {
 }
 set index 0
 foreach role $row_m1 {
-    set x [expr {2.5 + $index * $unit_pitch}]
+    set x [unit_x $row_m1_x $index]
     incr index
     if {$role ne "m1"} { continue }
     rect metal5 [expr {$x - 1.5}] [expr {$row_m1_y + [lindex $source_m5 0]}] [expr {$x + 1.5}] [expr {$row_m1_y + [lindex $source_m5 1]}]
@@ -464,26 +447,165 @@ foreach role $row_m1 {
 rect metal6 [expr {$m1_x1 - 1.9}] [expr {$row_m1_y + [lindex $source_tm1 0]}] [expr {$m1_x2 + 1.9}] [expr {$row_m1_y + [lindex $source_tm1 1]}]
 
 # ------------------------------------------------------------------------------
+# Cascode gate
+# ------------------------------------------------------------------------------
+# xcg2 lies over M1's left half, and its bottom plate's Metal5 runs down onto
+# the source pads of the eight units under it, so the g2 - rf_s loop closes
+# within the plate. The top plate comes out on the right to a via stack on a
+# Metal3 strap along M2's gate bars, and xrg2 stands above the stack.
+set g2_cap_x  21.5
+set g2_cap_y  23.5        ;# its TopMetal1 3.0 off the rf_s strip (TM1.b 1.64)
+place cap_cmim xcg2 $g2_cap_x $g2_cap_y w 40 l 40
+rect metal5 [expr {$g2_cap_x - 20.6}] [expr {$row_m1_y + [lindex $source_m5 0]}] \
+    [expr {[unit_x $row_m1_x 8] + 1.5}] [expr {$g2_cap_y - 20.6}]
+
+set g2_y [expr {$row_m2_y + $track_gate - 0.3}]
+rect metal3 [expr {$g2_x - 0.5}] [expr {$g2_y - 0.45}] [expr {$m2_x2 + 1.9}] [expr {$row_m2_y + $track_gate + 0.15}]
+foreach n {3 4} { via_bar $n [expr {$g2_x - 0.35}] [expr {$g2_y - 0.35}] [expr {$g2_x + 0.35}] [expr {$g2_y + 0.35}] }
+via 5 $g2_x $g2_y
+rect metal6 [expr {$g2_cap_x + 17.8}] [expr {$g2_y - 0.9}] [expr {$g2_x + 0.9}] [expr {$g2_y + 0.9}]
+
+# xrg2 from vdd, its top end on TopMetal1 up to the decoupling's sheet
+set rg2_l 4.0
+set rg2_y 30.0
+place rppd xrg2 $g2_x $rg2_y w 0.5 l $rg2_l bar 0 guard 0
+set r1_y [res_terminal $g2_x $rg2_y $rg2_l 1]
+set r2_y [res_terminal $g2_x $rg2_y $rg2_l -1]
+via 3 $g2_x $r2_y
+vwire metal4 $g2_x $g2_y $r2_y 0.5
+stack 3 6 $g2_x $r1_y
+rect metal6 [expr {$g2_x - 0.9}] [expr {$r1_y - 0.9}] [expr {$g2_x + 0.9}] [expr {$decap_y0 - $decap_side / 2.0 + 0.5}]
+
+# ------------------------------------------------------------------------------
+# Supply decoupling
+# ------------------------------------------------------------------------------
+# Six plates in three columns over the rows. One TopMetal1 sheet holds their
+# top plates (vdd), one Metal5 sheet the bottom plates of the left two columns
+# (vss), another those of the right column (sup_damp). xrsupd stands below
+# the right column, between a vss strap on M2's top tie and the sup_damp sheet.
+set decap_names {{xcsup0 xcsup1 xcsupd0} {xcsup2 xcsup3 xcsupd1}}
+foreach names $decap_names row {0 1} {
+    foreach name $names column {0 1 2} {
+        place cap_cmim $name [expr {$decap_x0 + $column * $decap_pitch}] [expr {$decap_y0 + $row * $decap_pitch}] \
+            w $decap_side l $decap_side
+    }
+}
+set mim_x1 [expr {$decap_x0 - $decap_side / 2.0}]
+set mim_x2 [expr {$decap_x0 + 2 * $decap_pitch + $decap_side / 2.0}]
+set mim_y1 [expr {$decap_y0 - $decap_side / 2.0}]
+set mim_y2 [expr {$decap_y0 + $decap_pitch + $decap_side / 2.0}]
+set split  [expr {$decap_x0 + 1.5 * $decap_pitch}]
+rect metal6 [expr {$mim_x1 + 0.2}] [expr {$mim_y1 + 0.2}] [expr {$mim_x2 - 0.2}] [expr {$mim_y2 - 0.2}]
+rect metal5 [expr {$mim_x1 - 0.6}] [expr {$mim_y1 - 0.6}] [expr {$split - 0.4}] [expr {$mim_y2 + 0.6}]
+rect metal5 [expr {$split + 0.4}] [expr {$mim_y1 - 0.6}] [expr {$mim_x2 + 0.6}] [expr {$mim_y2 + 0.6}]
+
+# vss strap from the sheet down to M2's top tie, widening over xrsupd up to
+# its head
+set top_tie [lindex $tap_y 2]
+set rsupd_w 20.0
+set rsupd_l 22.0
+set rsupd_x [expr {$split + 1.5 + $rsupd_w / 2.0}]
+set rsupd_y [expr {$top_tie + 12.5}]
+set foot_y  [expr {$rsupd_y - $rsupd_l / 2.0 - 0.2}]
+set head_y  [expr {$rsupd_y + $rsupd_l / 2.0 + 0.2}]
+rect metal5 [expr {$g2_x + 1.5}] [expr {$top_tie - 0.4}] [expr {$split - 1.0}] [expr {$mim_y1 - 0.6}]
+rect metal5 [expr {$g2_x + 1.5}] [expr {$top_tie - 0.4}] [expr {$rsupd_x + $rsupd_w / 2.0}] [expr {$head_y - 1.2}]
+rect metal1 [expr {$g2_x + 1.9}] [expr {$top_tie - 0.4}] [expr {$split - 1.1}] [expr {$top_tie + 0.4}]
+for {set n 1} {$n <= 4} {incr n} {
+    via_bar $n [expr {$g2_x + 2.1}] [expr {$top_tie - 0.2}] [expr {$split - 1.3}] [expr {$top_tie + 0.2}]
+}
+
+# xrsupd, both heads brought up to Metal5 through via rows
+place rsil xrsupd $rsupd_x $rsupd_y w $rsupd_w l $rsupd_l bar 0 guard 0
+foreach y [list $foot_y $head_y] {
+    for {set n 2} {$n <= 4} {incr n} {
+        via_bar $n [expr {$rsupd_x - $rsupd_w / 2.0 + 0.3}] [expr {$y - 0.11}] [expr {$rsupd_x + $rsupd_w / 2.0 - 0.3}] [expr {$y + 0.11}]
+    }
+}
+rect metal5 [expr {$rsupd_x - $rsupd_w / 2.0 + 0.2}] [expr {$head_y - 0.3}] [expr {$rsupd_x + $rsupd_w / 2.0 - 0.2}] [expr {$mim_y1 - 0.6}]
+
+# vss spine from the ties up into the vss sheet
+vwire metal4 $spine_x [lindex $tap_y 0] [expr {$mim_y1 - 1.6}] 2.0
+rect metal5 [expr {$spine_x - 1.1}] [expr {$mim_y1 - 2.9}] [expr {$spine_x + 1.1}] [expr {$mim_y1 - 0.6}]
+rect via4 [expr {$spine_x - 0.8}] [expr {$mim_y1 - 2.6}] [expr {$spine_x + 0.8}] [expr {$mim_y1 - 1.8}]
+
+# ------------------------------------------------------------------------------
 # Tank damping
 # ------------------------------------------------------------------------------
-set rdamp_x 148.0
+# Beside the tank port, from the end of the tank track up to a TopMetal1 tab
+# of the vdd sheet
 set rdamp_l 83.0
 set rdamp_y [expr {$row_m2_y + 0.725 + $rdamp_l / 2.0 + 0.28}]
 place rsil xrdamp $rdamp_x $rdamp_y w 1 l $rdamp_l bar 0 guard 0
-set r1_y [res_terminal $rdamp_x $rdamp_y $rdamp_l 1]
-set r2_y [res_terminal $rdamp_x $rdamp_y $rdamp_l -1]
-hwire metal3 $r1_y $rdamp_x [expr {$rdamp_x - 3.0}] 0.4
-drop [expr {$rdamp_x - 3.0}] $r1_y $bus(vdd)
+res_stack $rdamp_x $rdamp_y $rdamp_l -1 4
+set r1_y [res_stack $rdamp_x $rdamp_y $rdamp_l 1 6]
+rect metal6 [expr {$mim_x2 - 2.0}] [expr {$r1_y - 0.9}] [expr {$rdamp_x + 0.9}] [expr {$r1_y + 0.9}]
+
+# ------------------------------------------------------------------------------
+# Bias buses (Metal3)
+# ------------------------------------------------------------------------------
+set bus(gate)    [expr {$row_m1_y + $track_gate}]
+set bus(vss)    -3.2
+set bus(vdd)    -2.0
+set bus(wake)   -0.8
+set bus(wake_b)  0.4
+set bus(iref)    $iref_y
+set bus_end(vss)    $spine_x
+set bus_end(vdd)    -13.0
+set bus_end(wake)   -15.6
+set bus_end(wake_b) -8.4
+set bus_end(iref)   $mb_x
+foreach net {vss vdd wake wake_b iref} { hwire metal3 $bus($net) $bias_x1 $bus_end($net) }
+via 3 $spine_x $bus(vss)
+
+# vdd up to the sheet
+set riser_x -28.9
+set riser_y [expr {$mim_y1 - 2.5}]
+drop $riser_x $riser_y $bus(vdd)
+stack 4 6 $riser_x $riser_y
+rect metal6 [expr {$riser_x - 0.9}] [expr {$riser_y - 0.9}] [expr {$riser_x + 0.9}] [expr {$mim_y1 + 0.5}]
+
+# ------------------------------------------------------------------------------
+# Wake inverter, start-up bypass and gate feed
+# ------------------------------------------------------------------------------
+set dev_y 14.0
+mos sg13_lv_pmos xwkp -27.3 $dev_y 1 2.0 1
+mos_drops -27.3 $dev_y 1 2.0 $bus(wake_b) $bus(wake) $bus(vdd) $bus(vdd)
+mos sg13_lv_nmos xwkn -23.6 $dev_y 1 1.0 1
+mos_drops -23.6 $dev_y 1 1.0 $bus(wake_b) $bus(wake) $bus(vss) $bus(vss)
+mos sg13_lv_nmos xbypn -18.3 $dev_y 5 10.0 1
+mos_drops -18.3 $dev_y 5 10.0 $bus(iref) $bus(wake) $bus(gate) $bus(vss)
+mos sg13_lv_pmos xbypp -11.3 $dev_y 6 10.0 1
+mos_drops -11.3 $dev_y 6 10.0 $bus(iref) $bus(wake_b) $bus(gate) $bus(vdd)
+
+set rfeed_x -6.0
+set rfeed_l 18.0
+set rfeed_y 18.0
+place rppd xrfeed $rfeed_x $rfeed_y w 0.5 l $rfeed_l bar 0
+set r1_y [res_terminal $rfeed_x $rfeed_y $rfeed_l 1]
+set r2_y [res_terminal $rfeed_x $rfeed_y $rfeed_l -1]
+hwire metal3 $r1_y $rfeed_x [expr {$rfeed_x + 1.5}] 0.4
+drop [expr {$rfeed_x + 1.5}] $r1_y $bus(iref)
+drop $rfeed_x $r2_y $bus(gate)
+drop [res_ring_tie $rfeed_x $rfeed_y 0.5 3] $rfeed_y $bus(vss)
+
+# bias capacitor under the buses, its top tab on the feed's iref drop
+set pads [cap xcbias -17.7 $block_y r w 20 l 20]
+lassign $pads tx ty bx by
+via 3 $tx $ty
+drop $tx $ty $bus(iref)
+via 3 $bx $by
+drop $bx $by $bus(vss)
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 port_label rf_s metal6 $mb_x [expr {$row_m1_y - 0.2}]
 port_label tank metal3 [expr {$m2_x2 + 3.0}] [expr {$row_m2_y + 0.725}]
-port_label iref metal3 [expr {$bus_x1 + 0.5}] $bus(iref)
-port_label wake metal3 [expr {$bus_x1 + 0.5}] $bus(wake)
-port_label vdd metal3 [expr {$bus_x1 + 0.5}] $bus(vdd)
-port_label vss metal3 [expr {$bus_x1 + 0.5}] $bus(vss)
+port_label iref metal3 [expr {$bias_x1 + 0.5}] $bus(iref)
+port_label wake metal3 [expr {$bias_x1 + 0.5}] $bus(wake)
+port_label vdd metal6 $decap_x0 $decap_y0
+port_label vss metal5 $decap_x0 $decap_y0
 
 finish lna_core
 
@@ -501,13 +623,14 @@ box values 0 0 0 0
 # centre, code0 and the half-step unit its diagonal, so every binary group
 # has its centroid at the array's centre and the two single units sit one
 # half pitch either side of it.
-set array_pitch_x 12.5
-set array_pitch_y 8.5     ;# TopMetal1 5.3 wide, 3.2 apart (TM1.b 1.64)
+set unit_side     6.5
+set half_side     4.7
+set array_pitch_x 13.0
+set array_pitch_y 9.0     ;# TopMetal1 stripes 5.8 wide, 3.2 apart (TM1.b 1.64)
+set stripe_half   2.9     ;# 0.15 inside the unit's own TopMetal1
 set dummy_gap     2.0     ;# more between the dummy rows and the tank's stripes
 set array_x0      0.0
 set array_y0      0.0
-set unit_side     6.0
-set half_side     4.35
 
 # read top row first: rows 4 to 1, columns 1 to 4
 set unit_map {
@@ -528,7 +651,7 @@ proc array_y {row} {
 # ------------------------------------------------------------------------------
 # Each unit's node runs on a Metal4 lane from its cap down past the switches
 # to its drain resistor, beside the other lanes of its column for up to
-# 80 um. At a 0.32 um gap two lanes coupled 11 to 14 fF, which made the code
+# 90 um. At a 0.32 um gap two lanes coupled 11 to 14 fF, which made the code
 # steps depend on the other bits. Lanes of one code therefore sit side by
 # side at the minimum pitch, and the room between the columns goes to the
 # gaps between codes. The lanes step right under the bottom dummy row, the
@@ -550,12 +673,12 @@ set lane_rows(4)  {1 2 0 3}
 # took up to 3 fF from them. Below it slot 0 clears the switch ring and
 # slot 3 is 0.55 from the previous column's last gate drop.
 set slot_pitch        0.6
-set array_first       4.35
+set array_first       4.6
 set switch_first      1.65
 set array_gaps(1)     {1.45 0.0}
 set array_gaps(2)     {0.725 0.725}
-set switch_gaps(1)    {2.8 0.0}
-set switch_gaps(2)    {1.4 1.4}
+set switch_gaps(1)    {3.3 0.0}
+set switch_gaps(2)    {1.65 1.65}
 set jog_top          -1.0     ;# under the bottom dummy row's plates
 set jog_pitch         1.0
 
@@ -609,21 +732,21 @@ for {set row 0} {$row < 6} {incr row} {
 # the tank spine), columns 0 and 5 on Metal4 down to the vss bus
 set dummy_line(0) [expr {[array_x 0] - 6.0}]
 set dummy_line(5) [expr {[array_x 5] + 6.0}]
-rect metal6 [expr {$dummy_line(0) - 0.9}] [expr {[array_y 0] - 2.65}] [expr {$dummy_line(5) + 0.9}] [expr {[array_y 0] + 2.65}]
-rect metal6 [expr {$dummy_line(0) - 0.9}] [expr {[array_y 5] - 2.65}] [expr {[array_x 4] + 2.65}] [expr {[array_y 5] + 2.65}]
+rect metal6 [expr {$dummy_line(0) - 0.9}] [expr {[array_y 0] - $stripe_half}] [expr {$dummy_line(5) + 0.9}] [expr {[array_y 0] + $stripe_half}]
+rect metal6 [expr {$dummy_line(0) - 0.9}] [expr {[array_y 5] - $stripe_half}] [expr {[array_x 4] + $stripe_half}] [expr {[array_y 5] + $stripe_half}]
 
 # top plates: a TopMetal1 stripe over each active row, joined by a spine
 # between columns 4 and 5 that leaves the array at the top
-set stripe_x1 [expr {[array_x 1] - 2.65}]
-set spine_x1  [expr {[array_x 4] + 5.25}]
+set stripe_x1 [expr {[array_x 1] - $stripe_half}]
+set spine_x1  [expr {[array_x 4] + $array_pitch_x / 2.0 - 1.0}]
 set spine_x2  [expr {$spine_x1 + 2.0}]
 for {set row 1} {$row <= 4} {incr row} {
     set y [array_y $row]
-    rect metal6 $stripe_x1 [expr {$y - 2.65}] $spine_x2 [expr {$y + 2.65}]
+    rect metal6 $stripe_x1 [expr {$y - $stripe_half}] $spine_x2 [expr {$y + $stripe_half}]
 }
-set bar_y1 [expr {[array_y 5] + 4.5}]
+set bar_y1 [expr {[array_y 5] + $unit_side / 2.0 - 0.2 + 1.7}]   ;# 1.7 over the dummies' TopMetal1
 set bar_y2 [expr {$bar_y1 + 2.0}]
-rect metal6 $spine_x1 [expr {[array_y 1] - 2.65}] $spine_x2 $bar_y2
+rect metal6 $spine_x1 [expr {[array_y 1] - $stripe_half}] $spine_x2 $bar_y2
 
 # ------------------------------------------------------------------------------
 # Switches, four rows under the array
@@ -632,7 +755,7 @@ rect metal6 $spine_x1 [expr {[array_y 1] - 2.65}] $spine_x2 $bar_y2
 # Metal3 jog from the drain strap. Drains are the inner (odd) strips, to keep
 # the junction on the tank side small. Gate drops and the vss spine run down
 # the right of each column to the buses.
-set switch_finger 9.0     ;# the half-step unit's switch is half as tall
+set switch_finger 10.5    ;# the half-step unit's switch is half as tall
 set switch_pitch  [expr {2.75 + $switch_finger}]       ;# rings 0.75 apart
 set switch_top    [expr {[array_y 0] - 6.325 - $switch_finger / 2.0}]
 set vss_spine     3.0     ;# right of the column centre
@@ -646,11 +769,11 @@ set res_length   60.0
 set res_step     0.8      ;# each slot's resistor 0.8 um lower than the one before
 
 # Resistor of each lane slot, right of the column centre (um). A body is the
-# unit's node for capacitance, so codes keep 3.45 um or more between their
+# unit's node for capacitance, so codes keep 3.6 um or more between their
 # resistors, and one code's two 2 um apart. The code_b drops below stay
-# 0.36 or more from the spine and the previous column's gate drops.
-set res_offsets(1) {2.4 0.4 -4.5 -6.5}
-set res_offsets(2) {2.4 0.4 -3.05 -6.5}
+# 0.29 or more from the spine and the previous column's gate drops.
+set res_offsets(1) {2.4 0.4 -5.0 -7.0}
+set res_offsets(2) {2.4 0.4 -3.3 -7.0}
 set bus_top      [expr {$res_top - $res_length - 0.56 - 3 * $res_step - 2.5}]
 set bus_pitch    1.2
 set bus_names    {vss code3 code2 code1 code0 half_step code3_b code2_b code1_b code0_b half_step_b vdd}
@@ -764,21 +887,32 @@ foreach {code code_b} {code3 code3_b code2 code2_b code1 code1_b code0 code0_b h
 # ------------------------------------------------------------------------------
 # Fixed capacitance, right of the array
 # ------------------------------------------------------------------------------
-set cfix_side 27.25
+# The cap grows right and down from its top left corner, which stays on the
+# tank bar. Sides from 26 to 31 um fit as drawn.
+set cfix_side     28.0
+set return_height 5.0     ;# Metal5 sheet under the bottom plate
 set cfix_x [expr {[array_x 5] + 7.0 + $cfix_side / 2.0 + 1.5}]
 set cfix_y [expr {$bar_y1 + 1.0 - ($cfix_side / 2.0 - 0.2)}]
 place cap_cmim xcfix $cfix_x $cfix_y w $cfix_side l $cfix_side
 rect metal6 $spine_x1 $bar_y1 $cfix_x $bar_y2
-set tab_x $cfix_x
-set tab_y [expr {$cfix_y - $cfix_side / 2.0 - 3.0}]
-rect metal5 [expr {$tab_x - 0.5}] [expr {$tab_y - 0.5}] [expr {$tab_x + 0.5}] [expr {$cfix_y - $cfix_side / 2.0}]
-via 4 $tab_x $tab_y
-drop $tab_x $tab_y $bus(vss)
+
+# vdd return
+# The bottom plate carries the tank's circulating current, so its Metal5 runs
+# on below the cap as a sheet as wide as the plate, which holds a vdd port of
+# its own. The narrow drop to the bus only ties the inverters' supply.
+set plate_x1 [expr {$cfix_x - $cfix_side / 2.0 - 0.6}]
+set plate_x2 [expr {$cfix_x + $cfix_side / 2.0 + 0.6}]
+set plate_y1 [expr {$cfix_y - $cfix_side / 2.0 - 0.6}]
+rect metal5 $plate_x1 [expr {$plate_y1 - $return_height}] $plate_x2 [expr {$plate_y1 + 0.6}]
+set tab_y [expr {$plate_y1 - $return_height / 2.0}]
+via 4 $cfix_x $tab_y
+drop $cfix_x $tab_y $bus(vdd)
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 port_label tank metal6 [expr {$spine_x1 + 1.0}] [array_y 3]
+port_label vdd metal5 [expr {$cfix_x - $cfix_side / 4.0}] $tab_y
 foreach net {code3 code2 code1 code0 half_step vdd vss} {
     port_label $net metal3 [expr {$bank_bus_x1 + 0.5}] $bus($net)
 }

@@ -81,9 +81,9 @@ class Coil:
 class Drawn:
     """Sizes of the bank's capacitors, the hold capacitor and the comparator
     pairs, as cells/ draws them."""
-    unit_um: float = 6.0
-    half_um: float = 4.35
-    fixed_um: float = 27.25
+    unit_um: float = 6.5
+    half_um: float = 4.7
+    fixed_um: float = 28.0
     hold_um: float = 13.4
     # input pairs of the comparator, each side: (instances, W um, L um)
     nmos_pair: tuple = (8, 5.0, 0.8)
