@@ -74,17 +74,22 @@ def run(text, folder, name):
 def gain_sweep_control(low, high):
     """Control lines that echo the gain at low, mid-band and high for each code.
 
-    Only the tank is kept, and the code sources are altered between sweeps:
-    with every vector kept and a reset for each code, the extracted netlist's
-    AC sweep of the ac bench passed 7 GB.
+    The tank is read against the IP's own vss, as the mixer on the same die
+    reads it: behind the package, the chip's vss carries M1's current back
+    from the board, and against the board's ground the tilt read about
+    0.1 dB higher, which put every crossing 0.4 code low.
+
+    Only the tank and vss_ip are kept, and the code sources are altered
+    between sweeps: with every vector kept and a reset for each code, the
+    extracted netlist's AC sweep of the ac bench passed 7 GB.
     """
-    return f"""save tank
+    return f"""save tank vss_ip
 let code = 0
 while code < 16
   set code_now = "$&code"
 {code_alter_lines()}
   ac lin 3 {low} {high}
-  let gain = db(v(tank)/0.5)
+  let gain = db((v(tank) - v(vss_ip))/0.5)
   let g_low = gain[0]
   let g_mid = gain[1]
   let g_high = gain[2]

@@ -813,3 +813,169 @@ Result
    check of balsa.toml 1954 s and its faults 80 s, with all three
    configurations ending SIGNOFF PASS.
 
+
+8 Package and supply
+====================
+
+8.1 Unstable and off band behind the package
+--------------------------------------------
+Symptom
+   With the package in the bench board (a 1 nH vdd bondwire and a 0.3 nH
+   vss downbond, each with a Q of 15), the ac bench read a least K of 0.448
+   at 5.62 GHz and code 0 at tt, with the core and bank extracted. The gain
+   peak fell from 2.51 GHz to between 1.6 and 1.8 GHz, the gain at
+   2.44 GHz to 7.75 dB (code 15) to 11.63 dB (code 0), and every code kept
+   +1.25 to +1.39 dB of tilt.
+Cause
+   Two faults. The tank's capacitance returned to vss and its coil to vdd,
+   so its circulating current crossed the package loop, whose +j34 ohm
+   against the 1.35 pF decoupling added about 2.2 nH to the coil. And M1's
+   current returns to the board through Ls and then to the chip's rails
+   through the package, so the rails move with the output current. M2's
+   gate sat on vdd and followed them, which turned the cascode into a
+   negative resistance at the tank. Tying M2's gate to the board's ideal
+   supply in a test copy brought K to 1.99, and tying M1's bulk to the
+   board's ground did not help (0.70).
+Fix
+   M2's gate is fed from vdd through 2.2 kohm and decoupled to M1's source
+   by 2.4 pF, so the cascode's gate follows the node that M1's current is
+   referred to. lna_core holds 9.6 pF of supply decoupling directly and
+   4.8 pF through 8 ohm, which lowers the rails' resonance with the package
+   loop near 1.2 GHz from 68 to 42 ohm. The fixed tank capacitance returns
+   to vdd, and the bank's units grew (8.2).
+
+   The attempts are listed below, all at tt. Least K comes with its
+   frequency and code, from the ac bench's 16 codes. Until the tank bench
+   measured across the coil, the range is taken from the gain peaks at
+   codes 0 and 15. The gain is the ac bench's at 2.44 GHz over the 16
+   codes.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 12 18 18 18
+
+      * - Attempt
+        - Netlist
+        - Least K (GHz, code)
+        - Range
+        - Gain at 2.44 GHz (dB)
+      * - As before, package in the board
+        - extracted
+        - 0.448 (5.62, 0)
+        - tank near 1.7 GHz
+        - 7.75 to 11.63
+      * - As before, package in the board
+        - schematic
+        - 0.959 (5.62, 0)
+        - tank near 1.7 GHz
+        - 6.72 to 10.91
+      * - 19.2 pF from vdd to vss
+        - extracted
+        - -0.148 (5.01, 0)
+        - 11.8 % (2.77 and 2.46 GHz)
+        - 20.11 to 23.70
+      * - 19.2 pF from vdd to vss
+        - schematic
+        - 0.734 (5.62, 0)
+        - 13.8 % (2.85 and 2.48 GHz)
+        - 17.96 to 22.47
+      * - As above, M2's gate on the board's supply (a test of the cause)
+        - schematic
+        - 1.986 (10.0, 15)
+        - 14.0 % (2.82 and 2.45 GHz)
+        - 17.81 to 21.42
+      * - As above, M1's bulk on the board's ground (a test of the cause)
+        - schematic
+        - 0.698 (6.31, 0)
+        - 13.8 % (2.85 and 2.48 GHz)
+        - 18.04 to 22.61
+      * - M2's gate through 1.1 kohm, 2.4 pF to vss, 19.2 pF
+        - schematic
+        - 1.050 (5.62, 0)
+        - 13.7 % (2.79 and 2.43 GHz)
+        - 17.84 to 20.96
+      * - M2's gate 2.4 pF to rf_s, 19.2 pF
+        - schematic
+        - 1.636 (10.0, 15)
+        - 13.6 % (2.82 and 2.46 GHz)
+        - 16.89 to 20.47
+      * - As above, fixed capacitance returned to vdd
+        - schematic
+        - 1.631 (10.0, 15)
+        - 14.5 % (2.73 and 2.36 GHz)
+        - 18.62 to 21.19
+      * - 9.6 pF direct and 4.8 pF through 8 ohm (kept), M2's gate 2.4 pF
+          to rf_s through 2.2 kohm, fixed capacitance to vdd
+        - schematic
+        - 1.612 (10.0, 15)
+        - 15.2 % (tank bench)
+        - 18.25 to 20.57
+      * - As above, core redrawn, bank of 6 um units
+        - extracted
+        - 1.287 (10.0, 15)
+        - 13.3 % (12.8 % at ff_cold)
+        - 20.53 to 22.25
+
+   Runs at the other corners with the kept circuit are in 8.2. With the
+   package's inductances moved (0.5 to 3 nH on vdd, 0.1 to 1 nH on vss)
+   the least K on the schematic stayed between 1.22 and 6.24 at tt. With
+   port 2 of the ac bench referred to the chip's vss rather than the
+   board's ground, K is 2.53 at tt and 2.40 at ss_hot (schematic, outside
+   the bench), so the bench keeps the board's ground, the lower of the two.
+
+8.2 Bank range lost to the package
+----------------------------------
+Symptom
+   With the redrawn core and the kept decoupling, the tank bench read a
+   range of 13.33 % at tt and 12.76 % at ff_cold, against 14.91 % and
+   14.28 % on ideal rails, and 2.44 GHz needed code 17.5 at ff_cold and
+   code 6.3 at ss_hot (from the resonance at each code), so no fixed
+   capacitance could bring every corner into the bank.
+Cause
+   The bank returns to vss, so its capacitance reaches the coil through
+   the decoupling in series with the package loop, which acts as about
+   C_d - 3.3 pF and takes about a tenth of each step. The corners span
+   19 % of the tank's capacitance from ss_hot to ff_cold.
+Fix
+   Units of 6.5 um over 21 um switches (the half-step unit 4.7 um over
+   10.5 um) and a fixed capacitor of 28.2 um, then 28 um. With 28.2 um the
+   tank bench read a range of 14.42 % at tt and 13.82 % at ff_cold, and the
+   ac bench's tilt crossed zero at code 2.80 (ss_hot), 3.02 (ss_cold),
+   6.38 (tt) and 11.39 (ff_cold), both cells extracted. The 28 um
+   capacitor moves every crossing about 0.4 code up, to leave about three
+   codes at each end.
+
+8.3 Fixed capacitor returned through 86 ohm
+-------------------------------------------
+Symptom
+   The bank's fixed capacitor reached its rail through a 0.28 um Metal4
+   drop of 154 um and the 0.45 um Metal3 bus, 85.8 ohm in an extraction
+   with wire resistance (a scratch copy, outside CI), in series with its
+   59 ohm reactance at 2.44 GHz.
+Cause
+   The drop was drawn as a signal wire. The whole-circuit benches extract
+   capacitance only, so no bench saw the loss.
+Fix
+   The capacitor's bottom plate continues as a Metal5 sheet of its full
+   width, which carries a second vdd label of the bank, 0.052 ohm from the
+   capacitor in the same scratch extraction.
+
+8.4 Four searches one code high behind the package
+--------------------------------------------------
+Symptom
+   With the package in the board, the calibration bench chose the
+   least-tilt code at tt and ff_cold but one code above it at ss_hot,
+   ss_cold and with the coil at 0.92 and 1.08 (4 against 3 three times,
+   12 against 11), each time with the decisive bit read on the wrong side
+   by about 10 mV, a third of a step.
+Cause
+   The AC sweep read the tank against the board's ground, while the
+   detector, like the mixer, reads it against the chip's vss, which
+   carries M1's current back from the board through the downbond. Against
+   vss_ip every code's tilt read 0.09 to 0.12 dB lower at ss_hot, which
+   moves the crossing 0.43 code up.
+Fix
+   The gain sweeps of the calibration, detector and model benches read the
+   tank against vss_ip. The same six AC decks reread that way gave the
+   chosen code as the least-tilt code in all six (ngspice on copies of
+   each run's calibration_ac.sp, outside CI).

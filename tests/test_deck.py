@@ -9,6 +9,7 @@ import subprocess
 import pytest
 
 import deck
+import measure
 
 LINE = re.compile(r"let level_(c[0-3]i) = @vdd\[dc\]\*\((.+)\)$")
 
@@ -73,3 +74,31 @@ end
     assert len(words) == 16, result.stdout[-2000:]
     for code, word in words.items():
         assert float(word) == pytest.approx(int(code), abs=1e-6)
+
+
+def test_gain_sweep_reads_the_tank_against_the_ip_vss(tmp_path):
+    """A tank of 1 V on an IP vss of 0.5 V (in phase) is 0.5 V to the mixer,
+    0 dB against the 0.5 V reference, where the board's ground would read
+    6 dB; the edges' tilt is zero because the sources are flat."""
+    text = f"""* gain sweep reference
+.param vdd=1.2 code=0
+vdd vdd 0 {{vdd}}
+{deck.code_sources()}
+r3 c3i 0 1k
+r2 c2i 0 1k
+r1 c1i 0 1k
+r0 c0i 0 1k
+vt tank 0 dc 0 ac 1
+vs vss_ip 0 dc 0 ac 0.5
+.control
+{deck.gain_sweep_control(2.40e9, 2.48e9)}
+.endc
+.end
+"""
+    path = tmp_path / "reference.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
+    values = measure.figures(result.stdout, deck.gain_sweep_names())
+    for code in range(16):
+        assert values[f"gmid_{code}"] == pytest.approx(0.0, abs=1e-6)
+        assert values[f"glow_{code}"] - values[f"ghigh_{code}"] == pytest.approx(0.0, abs=1e-9)
