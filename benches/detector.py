@@ -45,7 +45,10 @@ def sweeps_wanted():
         raise measure.MeasureError(f"{SWEEPS_VARIABLE} is {setting!r}, not 0 or 1")
     return setting == "1"
 
-VECTORS = ("v(xdut.hold_lo)", "v(xdut.hold_hi)", "v(xdut.det)", "v(comp_out)", "mirror_vdss")
+# hold_lo, hold_hi and det are read against the IP's vss, which the holds and
+# the comparator share: behind the package, vss_ip moves by about 17 mV at
+# the tone against the board's ground, which read as ripple on det
+VECTORS = ("hold_lo", "hold_hi", "det", "v(comp_out)", "mirror_vdss")
 MIRROR = "@n.xdut.xdet.xnma.nsg13_lv_nmos[vdss]"
 
 # levels of the logic inputs after reset, before start
@@ -143,8 +146,11 @@ btone   src 0 v = {peak:.6e}*(min(max(v(tone_hi)/{{vdd}},0),1)*sin(2*pi*{TONE_HI
 {pwl_sources(events)}
 
 .control
-save {" ".join(vector[2:-1] for vector in VECTORS[:4])} {MIRROR}
+save xdut.hold_lo xdut.hold_hi xdut.det vss_ip comp_out {MIRROR}
 tran {step:.3e} {stop:.5e} 0 {step:.3e}
+let hold_lo = v(xdut.hold_lo) - v(vss_ip)
+let hold_hi = v(xdut.hold_hi) - v(vss_ip)
+let det = v(xdut.det) - v(vss_ip)
 let mirror_vdss = {MIRROR}
 set wr_singlescale
 set wr_vecnames
@@ -206,17 +212,17 @@ def worst(values):
 def held_differences(data, bits):
     """hold_lo - hold_hi just before each strobe."""
     t = data["time"]
-    difference = data["v(xdut.hold_lo)"] - data["v(xdut.hold_hi)"]
+    difference = data["hold_lo"] - data["hold_hi"]
     return [float(np.interp(bit["strobe"] + OUTPUT_DELAY - 0.1e-9, t, difference)) for bit in bits]
 
 
 def hold_steps(data, bits):
     """Held level less det at the moment each hold opened, for both holds of each bit."""
-    t, det = data["time"], data["v(xdut.det)"]
+    t, det = data["time"], data["det"]
     steps = []
     for bit in bits:
         pair = []
-        for moment, hold in ((bit["hold_low"], "v(xdut.hold_lo)"), (bit["hold_high"], "v(xdut.hold_hi)")):
+        for moment, hold in ((bit["hold_low"], "hold_lo"), (bit["hold_high"], "hold_hi")):
             opened = float(np.interp(moment + OUTPUT_DELAY, t, det))
             pair.append(float(np.interp(bit["strobe"] + OUTPUT_DELAY - 0.1e-9, t, data[hold])) - opened)
         steps.append(tuple(pair))
@@ -225,7 +231,7 @@ def hold_steps(data, bits):
 
 def det_ripple(data, bits):
     """Peak-to-peak of det in the last 4 ns before each hold of each bit opens."""
-    t, det = data["time"], data["v(xdut.det)"]
+    t, det = data["time"], data["det"]
     ripple = []
     for bit in bits:
         for moment in (bit["hold_low"], bit["hold_high"]):
@@ -249,8 +255,8 @@ def det_floor(data, bits):
             window |= (t >= moment - 4e-9) & (t <= moment)
     if np.count_nonzero(window) < 8:
         raise measure.MeasureError("too few points before the holds open")
-    index = np.nonzero(window)[0][np.argmin(data["v(xdut.det)"][window])]
-    return float(data["v(xdut.det)"][index]), float(data["mirror_vdss"][index])
+    index = np.nonzero(window)[0][np.argmin(data["det"][window])]
+    return float(data["det"][index]), float(data["mirror_vdss"][index])
 
 
 def range_decision(data, range_end, vdd):

@@ -2,6 +2,7 @@
 # test_detector.py  Known answers for the detector bench's reductions
 # ==============================================================================
 
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -231,3 +232,23 @@ def test_garbled_sweep_setting_fails(monkeypatch, value):
     monkeypatch.setenv(detector.SWEEPS_VARIABLE, value)
     with pytest.raises(MeasureError):
         detector.sweeps_wanted()
+
+
+def test_transient_writes_det_and_holds_against_the_ip_vss(tmp_path, monkeypatch):
+    """ngspice runs the deck's own read-out lines on three sources: det at
+    0.70 V and the holds at 0.60 and 0.55 V on a vss_ip of 0.05 V read 0.65,
+    0.55 and 0.50 V, where the board's ground would leave 0.05 V on each."""
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = detector.transient_deck(tmp_path, [], 2e-9, step=0.1e-9, name="readout")
+    control = text[text.index(".control"):]
+    control = control.replace(detector.MIRROR, "v(vss_ip)")
+    circuit = "\n".join(["* read-out", "vdet xdut.det 0 0.70", "vlo xdut.hold_lo 0 0.60", "vhi xdut.hold_hi 0 0.55",
+                         "vss vss_ip 0 0.05", "vout comp_out 0 0", "r1 xdut.det 0 1k", control])
+    (tmp_path / "readout.sp").write_text(circuit)
+    done = subprocess.run(["ngspice", "-b", "readout.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    data = measure.read_wrdata(tmp_path / "readout.txt", detector.VECTORS)
+    assert data["det"] == pytest.approx(0.65)
+    assert data["hold_lo"] == pytest.approx(0.55)
+    assert data["hold_hi"] == pytest.approx(0.50)

@@ -5,14 +5,17 @@ BALSA is a 2.44 GHz low-noise amplifier for a Bluetooth Low Energy receiver on I
 Both band edges pass through the same amplifier, detector and holds, so detector gain and offset, amplifier gain, kickback and hold step cancel to first order. This ratiometric tilt measurement needs no trim at test.
 
 ```
- 50 ohm tone -> Lg (ext, Q 15) -> rf_in |DC block| M1 (16 units) --- rf_s -> Ls (ext, Q 15)
+ 50 ohm tone -> Lg (ext, Q 15) -> rf_in |DC block| M1 (16 units) --- rf_s -> Ls (ext, Q 15) -> board ground
+                                                    |            |
+                                         M2 cascode, gate g2 --2.4 pF--+   (g2 fed from vdd through 2.2 kohm)
                                                     |
-                                         M2 cascode (gate at vdd)
-                                                    |
-    vdd -- tank coil (2 nH, Q 8) --+------- tank ---+---- mixer input 150 fF || 2 kohm
-                                   |         |
-                          tune_bank (4 bit)  +--> env_detector --+--> track_hold (2.40 GHz) --+
-                             code[3:0]            range, thr     +--> track_hold (2.48 GHz) --+--> strongarm --> comp_out
+ vdd_ip -- tank coil (2 nH, Q 8) --+------- tank ---+---- mixer input 150 fF || 2 kohm to vss_ip
+        |                          |         |
+        +-- fixed 1.2 pF ----------+   tune_bank (4 bit, to vss_ip)  +--> env_detector --+--> track_hold (2.40 GHz) --+
+        |                                code[3:0]                         range, thr     +--> track_hold (2.48 GHz) --+--> strongarm --> comp_out
+        +-- 9.6 pF, and 4.8 pF through 8 ohm -- vss_ip
+
+ bench supply -- 1 nH (Q 15) -- vdd_ip        vss_ip -- 0.3 nH (Q 15) -- board ground      (package of the bench board)
  cal_sar (co-simulated through d_cosim): start, comp_out -> code, range, tone_hi, track_lo, track_hi, select, strobe, cal_en, done
 ```
 
