@@ -1,5 +1,5 @@
 * ==============================================================================
-* track_hold.sp  Transmission-gate track-and-hold with input select
+* track_hold.sp  Bootstrapped track-and-hold with input select
 * ==============================================================================
 
 .subckt track_hold in_a in_b sel track cal_en hold vdd vss
@@ -9,74 +9,116 @@
 * ------------------------------------------------------------------------------
 * Each input has its own track switch onto hold, so no select switch sits in
 * series with the source. Both switches are open while cal_en is low.
-
-xsel_p    sel_n   sel     vdd     vdd  sg13_lv_pmos w=1u   l=0.13u
-xsel_n    sel_n   sel     vss     vss  sg13_lv_nmos w=0.5u l=0.13u
-xcal_p    cal_n   cal_en  vdd     vdd  sg13_lv_pmos w=1u   l=0.13u
-xcal_n    cal_n   cal_en  vss     vss  sg13_lv_nmos w=0.5u l=0.13u
-
-* a_off = nand(track, sel_n, cal_en)
-xa_p1     a_off   track   vdd     vdd  sg13_lv_pmos w=3u   l=0.13u
-xa_p2     a_off   sel_n   vdd     vdd  sg13_lv_pmos w=3u   l=0.13u
-xa_p3     a_off   cal_en  vdd     vdd  sg13_lv_pmos w=3u   l=0.13u
-xa_n1     a_off   track   a_s1    vss  sg13_lv_nmos w=4u   l=0.13u
-xa_n2     a_s1    sel_n   a_s2    vss  sg13_lv_nmos w=4u   l=0.13u
-xa_n3     a_s2    cal_en  vss     vss  sg13_lv_nmos w=4u   l=0.13u
-xa_ip     a_on    a_off   vdd     vdd  sg13_lv_pmos w=4u   l=0.13u
-xa_in     a_on    a_off   vss     vss  sg13_lv_nmos w=2u   l=0.13u
-xa_dp     a_dum   a_on    vdd     vdd  sg13_lv_pmos w=2u   l=0.13u
-xa_dn     a_dum   a_on    vss     vss  sg13_lv_nmos w=1u   l=0.13u
-
-* b_off = nand(track, sel, cal_en)
-xb_p1     b_off   track   vdd     vdd  sg13_lv_pmos w=3u   l=0.13u
-xb_p2     b_off   sel     vdd     vdd  sg13_lv_pmos w=3u   l=0.13u
-xb_p3     b_off   cal_en  vdd     vdd  sg13_lv_pmos w=3u   l=0.13u
-xb_n1     b_off   track   b_s1    vss  sg13_lv_nmos w=4u   l=0.13u
-xb_n2     b_s1    sel     b_s2    vss  sg13_lv_nmos w=4u   l=0.13u
-xb_n3     b_s2    cal_en  vss     vss  sg13_lv_nmos w=4u   l=0.13u
-xb_ip     b_on    b_off   vdd     vdd  sg13_lv_pmos w=4u   l=0.13u
-xb_in     b_on    b_off   vss     vss  sg13_lv_nmos w=2u   l=0.13u
-xb_dp     b_dum   b_on    vdd     vdd  sg13_lv_pmos w=2u   l=0.13u
-xb_dn     b_dum   b_on    vss     vss  sg13_lv_nmos w=1u   l=0.13u
-
-* ------------------------------------------------------------------------------
-* Track switches and hold capacitor
-* ------------------------------------------------------------------------------
-* The switch pMOS wells sit on the input side to remove body effect, because
-* both devices of a gate otherwise cut off near mid-rail at 1.08 V and -40 C.
-* An input must therefore never sit more than about 0.4 V below hold, or the
-* well diode of its switch conducts. The dummy wells stay on vdd, because a
-* well on the input side couples a moving input onto hold.
 *
-* Each dummy turns on only after its switch is off (nMOS dummy on a_dum, one
-* inverter after a_on), so all of its channel charge comes from hold. Their
-* widths, a quarter and over half of the switches', were set by simulation for
-* the least hold step from 0.2 V to vdd - 0.25 V.
+* No gate here has a series nMOS stack. Each pull-down ends on vss or on a
+* driven complement (cal_n, sel_buf, sel_n), so no internal node is left
+* floating at vss to be coupled below it when an input falls.
 
-xsa_n     in_a    a_on    hold    vss  sg13_lv_nmos w=6u   l=0.13u  ng=6  ; under 5 kohm at mid-rail, ss_cold
-xsa_p     in_a    a_off   hold    in_a sg13_lv_pmos w=12u  l=0.13u  ng=6
-xda_n     hold    a_dum   hold    vss  sg13_lv_nmos w=1.5u l=0.13u  ng=3
-xda_p     hold    a_on    hold    vdd  sg13_lv_pmos w=7u   l=0.13u  ng=3
+* select and enable
+xsel_p    sel_n    sel      vdd      vdd  sg13_lv_pmos w=1u   l=0.13u
+xsel_n    sel_n    sel      vss      vss  sg13_lv_nmos w=0.5u l=0.13u
+xsel_c    sel_n    vss      cap_cmim w=3u l=3u                 ; takes the kick of xa_n1
+xbuf_p    sel_buf  sel_n    vdd      vdd  sg13_lv_pmos w=1u   l=0.13u
+xbuf_n    sel_buf  sel_n    vss      vss  sg13_lv_nmos w=0.5u l=0.13u
+xbuf_c    sel_buf  vss      cap_cmim w=3u l=3u                 ; takes the kick of xb_n1
+xcal_p    cal_n    cal_en   vdd      vdd  sg13_lv_pmos w=1u   l=0.13u
+xcal_n    cal_n    cal_en   vss      vss  sg13_lv_nmos w=0.5u l=0.13u
+xcal_c    cal_n    vss      cap_cmim w=3u l=3u                 ; takes the kick of xact_n
 
-xsb_n     in_b    b_on    hold    vss  sg13_lv_nmos w=6u   l=0.13u  ng=6
-xsb_p     in_b    b_off   hold    in_b sg13_lv_pmos w=12u  l=0.13u  ng=6
-xdb_n     hold    b_dum   hold    vss  sg13_lv_nmos w=1.5u l=0.13u  ng=3
-xdb_p     hold    b_on    hold    vdd  sg13_lv_pmos w=7u   l=0.13u  ng=3
+* active = and(track, cal_en)
+xact_p1   active_n track    vdd      vdd  sg13_lv_pmos w=1u   l=0.13u
+xact_p2   active_n cal_en   vdd      vdd  sg13_lv_pmos w=1u   l=0.13u
+xact_n    active_n track    cal_n    vss  sg13_lv_nmos w=1u   l=0.13u
+xact_c    active_n vss      cap_cmim w=2u l=2u                 ; overshoot under 0.1 V
+xact_ip   active   active_n vdd      vdd  sg13_lv_pmos w=2u   l=0.13u
+xact_in   active   active_n vss      vss  sg13_lv_nmos w=1u   l=0.13u
 
-xchold    hold    vss     cap_cmim w=13.4u l=13.4u                   ; 0.27 pF, kT/C 0.13 mV
+* a_off = nand(active, sel_n)
+xa_p1     a_off    active   vdd      vdd  sg13_lv_pmos w=0.7u l=0.13u  ; slow edge, a_on overshoot
+xa_p2     a_off    sel_n    vdd      vdd  sg13_lv_pmos w=0.7u l=0.13u
+xa_n1     a_off    active   sel_buf  vss  sg13_lv_nmos w=1u   l=0.13u
+xa_ip     a_on     a_off    vdd      vdd  sg13_lv_pmos w=2u   l=0.13u
+xa_in     a_on     a_off    vss      vss  sg13_lv_nmos w=1u   l=0.13u
+xa_lp     a_late   a_on     vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u
+xa_ln     a_late   a_on     vss      vss  sg13_lv_nmos w=0.3u l=0.5u   ; slow fall
+xa_lc     a_late   vss      cap_cmim w=3u l=3u
+
+* b_off = nand(active, sel_buf)
+xb_p1     b_off    active   vdd      vdd  sg13_lv_pmos w=0.7u l=0.13u
+xb_p2     b_off    sel_buf  vdd      vdd  sg13_lv_pmos w=0.7u l=0.13u
+xb_n1     b_off    active   sel_n    vss  sg13_lv_nmos w=1u   l=0.13u
+xb_ip     b_on     b_off    vdd      vdd  sg13_lv_pmos w=2u   l=0.13u
+xb_in     b_on     b_off    vss      vss  sg13_lv_nmos w=1u   l=0.13u
+xb_lp     b_late   b_on     vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u
+xb_ln     b_late   b_on     vss      vss  sg13_lv_nmos w=0.3u l=0.5u
+xb_lc     b_late   vss      cap_cmim w=3u l=3u
 
 * ------------------------------------------------------------------------------
-* Power-down clamp
+* Bootstrapped track switches and hold capacitor
 * ------------------------------------------------------------------------------
-* While cal_en is low an nMOS follower from vdd parks hold about one threshold
-* below vdd, between the detector's threshold and its output without signal,
-* so the first track after power-up moves little charge onto det or thr. With
-* cal_en high both gates sit at vss, below any held level.
+* While a path is off its capacitor charges to vdd between top and bottom.
+* When it tracks, the bottom plate goes to the input and the top plate drives
+* the switch gate, which then sits about 0.9 vdd above the input at every
+* level. An nMOS alone then conducts at mid-rail at 1.08 V and -40 C, where a
+* transmission gate needed its pMOS well on the input, and that well was
+* forward-biased whenever hold stood above the input. Only the top plate
+* carries n-wells here, and it is the highest node of its path.
+*
+* The order of the edges keeps the top plate from dipping below vdd. At track
+* start xoff_a lets go of the gate first (a_off), then xpre_a lifts it to
+* vdd - Vt before xlink_a joins it to the top plate (a_on), while a_late
+* still holds the bottom plate at vss. At track end xoff_a pulls the gate down
+* one stage before xup_a turns xlink_a off, which costs the top plate a
+* little charge that xtop_a returns before the next track.
+*
+* The dummy turns on with a_late, after its switch is off, so all of its
+* channel charge comes from hold. Its width was set by simulation for the
+* least hold step from 0.2 V to vdd - 0.25 V.
 
-xclamp_1  vdd     cal_n   clamp_s vss  sg13_lv_nmos w=0.3u l=0.5u
-xclamp_2  clamp_s cal_n   hold    vss  sg13_lv_nmos w=0.3u l=0.5u
+* input a
+xsa_n     in_a     gate_a   hold     vss  sg13_lv_nmos w=2u   l=0.13u  ng=2  ; under 0.8 kohm at ss_cold
+xda_n     hold     a_late   hold     vss  sg13_lv_nmos w=1.8u l=0.13u  ng=1
+xboot_a   top_a    bottom_a cap_cmim w=10u l=10u               ; 150 fF, 15 times the gate
+xbase_a   bottom_a vss      cap_cmim w=4u l=4u                 ; plates not dragged by the gate
+xtop_a    top_a    gate_a   vdd      top_a  sg13_lv_pmos w=1u   l=0.13u
+xlink_a   gate_a   link_a   top_a    top_a  sg13_lv_pmos w=0.3u l=0.13u  ; small, drains little at track end
+xbottom_a in_a     gate_a   bottom_a vss  sg13_lv_nmos w=0.5u l=0.13u
+xclear_a  bottom_a a_late   vss      vss  sg13_lv_nmos w=0.15u l=1u    ; slow, top plate held at vdd
+xup_a     link_a   a_on     vdd      top_a  sg13_lv_pmos w=0.5u l=0.13u
+xdown_a   link_a   a_on     bottom_a vss  sg13_lv_nmos w=0.3u l=0.3u
+xlink_c_a link_a   vss      cap_cmim w=2u l=2u                 ; a_on kick under 0.1 V
+xpre_a    gate_a   a_on     vdd      vss  sg13_lv_nmos w=2u   l=0.13u  ; less charge taken from top_a
+xcasc_a   gate_a   vdd      foot_a   vss  sg13_lv_nmos w=1u   l=0.13u  ; xoff_a sees at most vdd - Vt
+xoff_a    foot_a   a_off    vss      vss  sg13_lv_nmos w=1u   l=0.13u
+
+* input b
+xsb_n     in_b     gate_b   hold     vss  sg13_lv_nmos w=2u   l=0.13u  ng=2
+xdb_n     hold     b_late   hold     vss  sg13_lv_nmos w=1.8u l=0.13u  ng=1
+xboot_b   top_b    bottom_b cap_cmim w=10u l=10u
+xbase_b   bottom_b vss      cap_cmim w=4u l=4u
+xtop_b    top_b    gate_b   vdd      top_b  sg13_lv_pmos w=1u   l=0.13u
+xlink_b   gate_b   link_b   top_b    top_b  sg13_lv_pmos w=0.3u l=0.13u
+xbottom_b in_b     gate_b   bottom_b vss  sg13_lv_nmos w=0.5u l=0.13u
+xclear_b  bottom_b b_late   vss      vss  sg13_lv_nmos w=0.15u l=1u
+xup_b     link_b   b_on     vdd      top_b  sg13_lv_pmos w=0.5u l=0.13u
+xdown_b   link_b   b_on     bottom_b vss  sg13_lv_nmos w=0.3u l=0.3u
+xlink_c_b link_b   vss      cap_cmim w=2u l=2u
+xpre_b    gate_b   b_on     vdd      vss  sg13_lv_nmos w=2u   l=0.13u
+xcasc_b   gate_b   vdd      foot_b   vss  sg13_lv_nmos w=1u   l=0.13u
+xoff_b    foot_b   b_off    vss      vss  sg13_lv_nmos w=1u   l=0.13u
+
+xchold    hold     vss      cap_cmim w=13.4u l=13.4u           ; 0.27 pF, kT/C 0.13 mV
+
+* ------------------------------------------------------------------------------
+* Power-down park
+* ------------------------------------------------------------------------------
+* While cal_en is low a pMOS ties hold to vdd. Without a driven level the
+* operating point rests on leakage and ngspice may not find it. The long
+* channel keeps its leakage into hold small at 85 C.
+
+xpark     hold     cal_en   vdd      vdd  sg13_lv_pmos w=0.3u l=2u
 
 * wire load
-xw_hold   hold    vss     cparasitic c=5f
+xw_hold   hold     vss      cparasitic c=5f
 
 .ends track_hold

@@ -210,6 +210,53 @@ it is 36.2 ns of the 40 ns that a bit tracks, because the larger pMOS pair
 adds gate capacitance to the hold (34.4 ns with the earlier comparator).
 Mismatch was not run at the crossings.
 
+3.1 Junction bias and droop with the inputs moving
+--------------------------------------------------
+
+The track switches are bootstrapped nMOS, and the only n-wells not on vdd
+are those of the three pMOS on each bootstrap top plate. No well of the cell
+is on det, thr or hold. The track_hold bench prints well_forward_v, the
+largest forward bias of any junction of either instance, over 105 ns
+amplifying (cal_en low, det on its 7.5 kohm load to vdd, thr on the
+divider's lower 10.3 kohm to vss) and over all calibrating cycles. It also
+prints droop_real_mv, the droop in 100 ns while det sits at the other level
+(0.2 V held with det at vdd - 0.25 V, and the reverse) and thr at 0.29 vdd.
+The table gives both on the schematic with estimated wire loads, from
+``signoff sim signoff/balsa.toml track_hold --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0`` (run build/th_corners) and, for ff
+at 1.32 V and 85 C, from ``signoff sim signoff/balsa.toml track_hold
+--corner ff_cold --at temp=85 --samples 0`` (run build/th_ff85).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Corner
+     - Largest forward bias (V)
+     - Droop with det moved (mV)
+   * - tt
+     - 0.055
+     - 0.018
+   * - ss_hot
+     - 0.051
+     - 0.0039
+   * - ss_cold
+     - 0.065
+     - 0.0015
+   * - ff_cold
+     - 0.061
+     - 0.077
+   * - ff, 1.32 V, 85 C
+     - 0.054
+     - 0.216
+
+The forward bias is positive at every corner, because every logic node
+that rests on a rail holds its junctions at zero bias. What remains is the
+overshoot of inverter outputs on their edges and a short dip of the top
+plate below vdd when a path switches. Over eight fixed-seed mismatch samples
+at typical it reads 0.054 to 0.058 V (``signoff sim signoff/balsa.toml
+track_hold --corner tt --samples 8``, run build/th_mismatch).
+
 4 Detector
 ==========
 

@@ -378,7 +378,9 @@ Cause
    and -40 C.
 Fix
    Switch pMOS wells tied to the input, wider switches, and one track
-   switch for each input in place of a series select switch.
+   switch for each input in place of a series select switch. The wells on
+   the input later proved forward-biased (5.8), and the transmission gates
+   gave way to bootstrapped nMOS switches.
 
 5.4 Comparator offset from the latch
 ------------------------------------
@@ -426,6 +428,36 @@ Fix
    that ends it, while the SR latch holds the decision. Decision within
    10 ns at 1 mV of input is the budget now, and the worst figure is
    5.15 ns (ss_hot, `signoff sim signoff/balsa.toml strongarm`, schematic).
+
+5.8 Switch wells forward-biased by the held level
+-------------------------------------------------
+Symptom
+   In an amplify-mode transient of the whole circuit both holds parked at
+   0.74 V (tt) while thr rested at 9 to 16 mV, and 1 to 1.5 uA flowed from
+   each hold into thr and the substrate. With det moved to its other level
+   during a hold, the track_hold bench read 49 to 235 mV of droop in 100 ns
+   and a forward bias of 0.62 to 0.91 V on the switch junctions
+   (schematic, the old cell in the new bench).
+Cause
+   The pMOS of each transmission gate had its n-well on its input, because
+   both devices cut off near mid-rail at 1.08 V and -40 C with body effect.
+   Its p+ drain sits on hold, so the junction conducted whenever hold stood
+   above the input: with cal_en low (thr near vss, hold clamped one
+   threshold below vdd), on the unused thr switch while a det reading was
+   held, whenever det moved down during a hold, and at the start of every
+   track that stepped down. Moving the wells alone did not help. Wells
+   switched between vdd and the input still reached 0.49 V at a track's
+   start, and wells on vdd left the switch dead at 0.5 V at ss_cold.
+Fix
+   Bootstrapped nMOS switches, whose gate a 150 fF capacitor lifts about
+   0.9 vdd above the input. Only the capacitor's top plate, the highest
+   node of its path, carries n-wells. While cal_en is low a pMOS parks hold
+   at vdd. The track_hold bench runs 105 ns with cal_en low before the
+   calibrating cycles and prints well_forward_v, 0.051 to 0.065 V at the
+   four corners, and droop_real_mv, 0.077 mV at ff_cold and 0.216 mV at
+   ff, 1.32 V, 85 C (schematic, ``signoff sim signoff/balsa.toml
+   track_hold``). The hold-step difference in the 8 mismatch samples is
+   0.057 to 0.387 mV.
 
 5.5 Hysteresis and a glitch at the SR latch
 -------------------------------------------
