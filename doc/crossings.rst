@@ -208,7 +208,9 @@ difference was 0.61 mV (0.24 to 0.61 mV, sigma 0.14 mV), against 1 mV. The
 settling time is that of a 50 mV step from 10 kohm to 0.5 mV. At slow_cold
 it is 36.2 ns of the 40 ns that a bit tracks, because the larger pMOS pair
 adds gate capacitance to the hold (34.4 ns with the earlier comparator).
-Mismatch was not run at the crossings.
+Mismatch was not run at the crossings. These figures are of the
+transmission-gate cell that the bootstrapped switches of section 3.1
+replaced, and the crossings have not been rerun with the new cell.
 
 3.1 Junction bias and droop with the inputs moving
 --------------------------------------------------
@@ -327,6 +329,11 @@ det_min 0.207 V in the gain that the range step chooses (failure notes,
 
 5 Whole circuit
 ===============
+
+The figures of this section are of commit a220a21, before the package was
+in the bench board, lna_core was redrawn and the bank's units grew. They
+have not been rerun at the crossings with this revision. With the package,
+the rows at the four sign-off corners are given in the datasheet.
 
 The short whole-circuit decks ran at each crossing with ``signoff sim
 benches/crossings.toml tank ac power --corner NAME`` (run build/crossings_x,

@@ -8,7 +8,10 @@ BALSA self-centring 2.44 GHz LNA, datasheet
 BALSA is a 2.44 GHz low-noise amplifier for a Bluetooth Low Energy receiver
 on IHP SG13G2. An inductively degenerated cascode of sg13_lv nMOS (M1 is 16
 units of 17.5 um at 0.13 um) drives an LC tank, which feeds the mixer input.
-The core draws about 4 mA from 1.2 V.
+The core draws about 4 mA from 1.2 V. Its supply reaches it through the
+package's bondwires, so the cascode's gate is decoupled to M1's source
+rather than to a rail, and the core holds 14.4 pF of supply decoupling,
+part of it damped, against which the bank's capacitance returns.
 
 At power-up the amplifier centres its own tank. A bench tone of -30 dBm
 available is applied at 2.40 GHz and at 2.48 GHz in turn. One square-law
@@ -24,15 +27,17 @@ The signal chain is shown below.
 
 .. code-block:: text
 
-    50 ohm -> Lg (ext) -> rf_in |DC block 2.4 pF| M1 (16 units) --- rf_s -> Ls (ext)
+    50 ohm -> Lg (ext) -> rf_in |DC block 2.4 pF| M1 (16 units) --- rf_s -> Ls (ext) -> board ground
+                                                   |             |
+                                        M2 cascode, gate g2 --2.4 pF (g2 fed from vdd through 2.2 kohm)
                                                    |
-                                        M2 cascode (gate at vdd)
-                                                   |
-   vdd -- tank coil (2 nH, Q 8) --+------- tank ---+---- mixer input 150 fF || 2 kohm
-                                  |         |
-                         tune_bank (4 bit)  +-> env_detector -+-> track_hold (2.40 GHz) -+
-                           code[3:0]            range, thr    +-> track_hold (2.48 GHz) -+-> strongarm -> comp_out
+   vdd_ip -- tank coil (2 nH, Q 8) --+---- tank ---+---- mixer input 150 fF || 2 kohm to vss_ip
+          +-- fixed 1.2 pF ----------+     |
+          +-- 9.6 pF, and 4.8 pF through 8 ohm, to vss_ip
+                                  tune_bank (4 bit, to vss_ip) -> env_detector -+-> track_hold (2.40 GHz) -+
+                                                                   range, thr     +-> track_hold (2.48 GHz) -+-> strongarm -> comp_out
    cal_sar: start, comp_out -> code, half_step, range, tone_hi, track_lo, track_hi, select, strobe, cal_en, done
+   bench supply -- 1 nH (Q 15) -- vdd_ip      vss_ip -- 0.3 nH (Q 15) -- board ground    (package, bench board)
 
 2 Pins
 ======
@@ -91,7 +96,8 @@ logic inputs through sg13g2_buf_2 cells.
        or in the range step when the detector signal exceeds its threshold
    * - vdd, vss
      - supply
-     - 1.2 V nominal
+     - 1.2 V nominal, reached through the package (a 1 nH vdd bondwire and a
+       0.3 nH vss downbond in the benches); the mixer's input returns to vss
 
 3 Operating conditions
 ======================
@@ -137,15 +143,20 @@ ff_cold (ff, 1.32 V, -40 C, bcs).
      -
      - 9.3, 0.55
      -
+   * - Package, vdd bondwire and vss downbond (nH, Q 15)
+     -
+     - 1.0, 0.3
+     -
 
 4 Electrical characteristics
 ============================
 
 The figures of this datasheet come from the runs in the table below. All
-runs are of commit e2b9e0f's circuits and layout, on IHP SG13G2 kit 0.3.0
-with ngspice 45, Magic 8.3.629 and signoff 1.6c. The same ``.ci/run`` on
-commit 2090f1b, whose iip3 bench steps at 5 ps rather than 2.5 ps, gave
-every figure again to the last digit except the intercept.
+runs are of commit 7de05d1's circuits and layout, on IHP SG13G2 kit 0.3.0
+with ngspice 45, Magic 8.3.629 and signoff 1.6c, with the package of the
+bench board (a 1 nH vdd bondwire and a 0.3 nH vss downbond, Q 15) in every
+whole-circuit bench. The tank's gain and tilt are read against the chip's
+vss, as the mixer reads them.
 
 .. list-table::
    :header-rows: 1
@@ -154,18 +165,22 @@ every figure again to the last digit except the intercept.
    * - Run
      - What was run
    * - CI
-     - ``.ci/run`` on a clean clone with an empty HOME: ``signoff run`` of
-       signoff/balsa.toml (SIGNOFF PASS, 25 of 25 rows), lna_core.toml and
+     - ``.ci/run`` of commit 7de05d1 on a clean clone with an empty HOME
+       (2083 s on 8 cores): ``signoff run`` of signoff/balsa.toml
+       (SIGNOFF OPEN, 26 of 29 rows met, the three rows of the power-down
+       mode not built and listed in signoff/pending), lna_core.toml and
        tune_bank.toml (both SIGNOFF PASS)
    * - RC
      - the noise bench of balsa.toml with lna_core and tune_bank extracted
        with resistance and capacitance, from a scratch copy of the
-       configuration (``signoff sim ... noise --corner tt,ss_hot``)
+       configuration (``signoff sim ... noise --corner
+       tt,ss_hot,ss_cold,ff_cold``, same commit)
    * - SW
-     - ``make iip3-sweep``, the two-tone level sweep at tt
+     - ``make iip3-sweep``, the two-tone level sweep at tt, of commit
+       e2b9e0f, before the package and the redrawn core
    * - PW
      - the power bench of balsa.toml at ss_hot, ss_cold and ff_cold
-       (``signoff sim signoff/balsa.toml power``)
+       (``signoff sim signoff/balsa.toml power``, same commit)
 
 The table below gives every row of the specification and of the project's
 own configuration, with its limit and its worst figure over the four
@@ -186,86 +201,92 @@ estimated wire loads.
      - Run
    * - Gain, available source to loaded tank, 2.44 GHz, calibrated code
      - at least 15 dB
-     - 22.64 dB (22.64 to 25.00)
+     - 20.91 dB (20.91 to 23.16)
      - ss_hot
      - extracted C
      - CI
    * - Noise figure, 2.44 GHz, worst of 16 codes
      - at most 4.5 dB
-     - 2.28 dB (1.60 to 2.28)
+     - 2.36 dB (1.63 to 2.36)
      - ss_hot
      - extracted C
      - CI
    * - Noise figure with the drawn routing resistance
      - at most 4.5 dB
-     - 2.74 dB (2.31 at tt)
+     - 2.62 dB (1.79 to 2.62), M1 gate 3.41 ohm, source 0.98 ohm
      - ss_hot
      - extracted R and C
      - RC
    * - S11, 2.40 to 2.48 GHz, worst of 16 codes
      - at most -8 dB
-     - -14.82 dB (-16.33 to -14.82)
+     - -14.25 dB (-15.79 to -14.25)
      - ss_hot
      - extracted C
      - CI
-   * - S11 of the core alone with its routing resistance
+   * - S11 of the core alone with its routing resistance, ideal rails
      - at most -8 dB
-     - -14.41 dB (-15.65 to -14.41)
-     - ss_cold
+     - -19.85 dB (-20.75 to -19.85)
+     - ff_cold
      - extracted R and C
      - CI
    * - Least Rollett K, 0.1 to 10 GHz, 16 codes
      - at least 1
-     - 6.89 (6.89 to 8.27)
-     - ss_hot
+     - 1.233 (1.233 to 1.309), at 10 GHz and code 15
+     - ss_cold
      - extracted C
      - CI
    * - Supply power while amplifying, worst of codes 0, 8 and 15
      - at most 10 mW
-     - 5.787 mW
+     - 5.779 mW
      - tt
      - extracted C
      - CI
-   * - Bank range, each way from mid capacitance
+   * - Bank range, each way from mid capacitance, across the coil
      - at least 12 %
-     - 14.20 % (14.20 to 15.47)
+     - 13.95 % (13.95 to 15.22)
      - ff_cold
      - extracted C
      - CI
-   * - Bank range of the bank alone
+   * - Bank range of the bank alone, ideal rails
      - at least 12 %
-     - 13.93 % (13.93 to 15.15)
+     - 15.39 % (15.39 to 16.69)
      - ff_cold
      - extracted C
      - CI
-   * - Chosen code against least-tilt code, corners and coil
+   * - Chosen code against least-tilt code, corners
      - at most 1 LSB
      - 0 LSB
      - all
      - extracted C
      - CI
+   * - Chosen code against least-tilt code, coil 0.92 and 1.08
+     - at most 1 LSB
+     - 1 LSB (coil 1.08), 0 LSB (coil 0.92)
+     - coil 1.08
+     - extracted C
+     - CI
    * - Chosen code against least-tilt code, mismatch
      - at most 1 LSB
-     - 1 LSB (samples 1, 3 and 4)
+     - 0 LSB in all 8 samples
      - tt
      - extracted C
      - CI
    * - Tilt at the chosen code, corners
      - at most 0.6 dB
-     - 0.094 dB (0.022 to 0.094)
-     - tt
+     - 0.115 dB (0.045 to 0.115)
+     - ss_cold
      - extracted C
      - CI
    * - Tilt at the chosen code, mismatch
      - at most 0.6 dB
-     - 0.125 dB (0.088 to 0.125)
-     - tt sample 4
+     - 0.052 dB (0.048 to 0.052)
+     - tt sample 1
      - extracted C
      - CI
    * - Tilt at the chosen code, coil 0.92 and 1.08
      - at most 0.6 dB
-     - 0.049 dB (0.034 to 0.049)
-     - coil 0.92
+     - 0.108 dB (0.025 to 0.108)
+     - coil 1.08
      - extracted C
      - CI
    * - Cycles from start until the code is set and cal_en is low
@@ -276,20 +297,20 @@ estimated wire loads.
      - CI
    * - Tilt at mid code before calibration (printed)
      - none
-     - -0.896 to 0.924 dB
+     - -0.708 to 1.186 dB
      - ff_cold, ss_cold
      - extracted C
      - CI
    * - Detector change per code step near balance, chosen gain
      - at least 15 mV
-     - 24.58 mV (24.58 to 44.93)
-     - tt
+     - 18.47 mV (18.47 to 35.31)
+     - ss_hot
      - extracted C
      - CI
    * - Model gain against the transistors
      - at most 1 dB
-     - 0.108 dB (0.072 to 0.108)
-     - ss_hot
+     - 0.306 dB (0.230 to 0.306)
+     - ff_cold
      - model and extracted C
      - CI
    * - Model draws with tilt under 0.4 dB (stretch)
@@ -300,13 +321,13 @@ estimated wire loads.
      - CI
    * - Input third-order intercept (stretch)
      - at least -12 dBm
-     - -1.17 dBm (-1.18 dBm at 5 ps steps, CI of 2090f1b)
+     - 2.38 dBm
      - tt
      - extracted C
      - CI
    * - Slope of the third-order product, -45 to -30 dBm (stretch)
      - 2.8 to 3.2
-     - 3.088
+     - 3.088, not rerun with this revision
      - tt
      - schematic
      - SW
@@ -330,23 +351,48 @@ estimated wire loads.
      - CI
    * - Comparator offset sigma on holds at 0.2, 0.55 and 0.95 V
      - at most 1.5 mV
-     - 1.32, 1.05 and 1.28 mV
+     - 1.27, 1.07 and 0.86 mV
      - tt, 8 seeds
      - schematic
      - CI
    * - Hold-step difference of the two track-and-holds
      - at most 1 mV
-     - 0.606 mV
-     - tt sample 4
+     - 0.250 mV
+     - tt sample 1
      - schematic
      - CI
+   * - Largest forward bias of any hold junction, amplifying and calibrating
+     - at most 0.1 V
+     - 0.065 V (0.051 to 0.065)
+     - ss_cold
+     - schematic
+     - CI
+   * - Supply current in power-down, every corner and at ff, 1.32 V, 85 C
+     - at most 1 uA
+     - not built, listed in signoff/pending
+     -
+     -
+     -
+   * - Wake-up from pd_req to ready and a settled amplifier
+     - at most 100 ns
+     - not built, listed in signoff/pending
+     -
+     -
+     -
 
-The least-tilt code was 9 at tt, 5 at ss_hot and ss_cold, 14 at ff_cold,
-13 with the coil at 0.92 and 5 at 1.08, and the search chose it in each
-case. In mismatch samples 1, 3 and 4 the search chose code 8, whose tilt
-(-0.12 dB) is 0.02 dB larger in magnitude than that of code 9 (+0.10 dB).
-The block figures at the crossings of the supply, temperature and passive
-corners are given in BALSA blocks at the crossings, sections 2 to 5.
+The least-tilt code was 7 at tt, 4 at ss_hot and ss_cold, 12 at ff_cold,
+12 with the coil at 0.92 and 3 at 1.08, and the search chose it in each
+case but the last, where it chose code 4, whose tilt (+0.108 dB) is
+0.004 dB larger in magnitude than that of code 3 (-0.104 dB). Stability
+was also read with the ac bench's second port referred to the chip's vss
+rather than the board's ground, on the schematic outside the bench: K was
+2.53 at tt and 2.40 at ss_hot, above the 1.61 and 1.54 that the bench's
+board-referred port gave on the same schematic, so the bench keeps the
+lower. The package raises the tank's resonance at code 8 by 1.77 to
+1.94 % against ideal rails (tank bench, CI), because the bank's return
+crosses the supply decoupling in series with the package loop. The block
+figures at the crossings of the supply, temperature and passive corners
+are given in BALSA blocks at the crossings, sections 2 to 5.
 
 5 Calibration sequence and timing
 =================================
@@ -416,47 +462,47 @@ and clears the bit on trial.
      - Code, gain
    * - tt
      - 20.5
-     - -22.9
-     - +25.3
-     - -66.0
-     - -23.5
-     - +0.7
-     - 9, lower
+     - +225.1
+     - -7.8
+     - +75.9
+     - +35.5
+     - +15.3
+     - 7, higher
    * - ss_hot
      - 22.5
-     - +75.4
-     - -60.1
-     - +32.8
-     - -18.1
-     - +8.8
-     - 5, higher
+     - +295.3
+     - -53.9
+     - +1.2
+     - -34.6
+     - -17.3
+     - 4, higher
    * - ss_cold
-     - 53.3
-     - -234.1
-     - -96.5
-     - +61.7
-     - -19.8
-     - +24.7
-     - 5, lower
+     - 45.1
+     - -24.2
+     - -106.6
+     - +3.8
+     - -66.3
+     - -31.9
+     - 4, lower
    * - ff_cold
-     - 30.7
-     - +77.7
-     - +133.6
-     - +61.2
-     - +1.4
+     - 26.6
+     - +312.6
+     - +93.0
+     - +19.6
      - -28.7
-     - 14, higher
+     - -4.6
+     - 12, higher
 
 The wake-up at tt comes from CI and at the other corners from PW, with
-lna_core and tune_bank extracted with capacitance. 20.5 ns is the window
-in which wake falls. At ss_cold the current settles 3.3 ns after start is
-sampled, and the first reading is held 60 ns after the launch edge. The
-held differences come from CI. The last bit at tt is decided on 0.7 mV,
-because the crossing in the search state lies close to code 9 there, and
-either neighbouring code leaves under 0.13 dB of tilt.
+lna_core and tune_bank extracted with capacitance and the package in the
+board. 20.5 ns is the window in which wake falls. At ss_cold the current
+settles 45.1 ns after the supply is valid, 4.9 ns before start is sampled.
+The held differences come from CI. The closest decisions are bit 2 at
+ss_hot (1.2 mV) and ss_cold (3.8 mV), where trial 4 lies near the crossing
+in the search state; either neighbouring code leaves under 0.2 dB of tilt.
 
-One calibration run, the 670 ns transient with its 16-code AC sweep, took
-840 to 933 s in CI with eight runs side by side on 8 cores.
+The whole balsa.toml check of CI took 1977 s on 8 cores with the
+calibration's fourteen runs side by side with the other benches.
 
 6 Error budget of the search
 ============================
@@ -476,41 +522,44 @@ with its measured figure.
      - Source, run
    * - Comparator offset, 3 sigma
      - 4.5 mV
-     - 3.96 mV (3 x 1.32 mV at 0.2 V)
+     - 3.82 mV (3 x 1.27 mV at 0.2 V)
      - schematic, CI
    * - Hold-capacitor mismatch, hold-step difference
      - 1 mV
-     - 0.606 mV, worst of 8 samples
+     - 0.250 mV, worst of 8 samples
      - schematic, CI
    * - Ripple on det in the last 4 ns before each hold opens
      - 0.5 mV
-     - 0.228 to 0.317 mV
+     - 1.81 to 6.19 mV, over budget (signoff/pending, detector_ripple)
      - extracted C, CI
    * - Tank move between calibration and amplifying
      - 0.1 LSB
-     - 0.016 to 0.021 LSB
+     - 0.046 to 0.058 LSB
      - extracted C, CI
    * - Half-step unit
      - 0.45 to 0.55 LSB
-     - 0.520 to 0.523 LSB
+     - 0.522 to 0.528 LSB
      - extracted C, CI
    * - Reading offset, held-difference crossing against AC crossing
      -
-     - -0.071 to -0.096 step
+     - -0.049 to -0.123 step
      - extracted C, CI
    * - Nominal hold-step difference in the whole circuit
      -
-     - 0.371 to 0.673 mV
+     - 0.90 to 2.51 mV
      - extracted C, CI
 
-In the smallest step of the chosen gain, 24.58 mV at tt, the comparator
-offset, hold mismatch and ripple add to 4.9 mV, 0.20 step. With the
-measured reading offset of up to 0.10 step, which already holds the
-nominal hold-step difference and the tank move, the error stays under
-0.30 step against the budget of 0.4. The reading offset does not depend
-on the tone's phase against the clock: the detector bench's quarter-period
-run (``make detector_sweeps``) moved it by 0.002 step at tt with an
-earlier drawing of the core and bank, and was not repeated on this one.
+In the smallest step of the chosen gain, 18.47 mV at ss_hot, the
+comparator offset and hold mismatch add to 4.1 mV, 0.22 step. The ripple on
+det now exceeds its 0.5 mV share, because the bank's share of the tank's
+current crosses the supply decoupling behind the package. Its effect on the
+held readings is held in the measured reading offset, up to 0.12 step,
+together with the nominal hold-step difference and the tank move, so the
+error stays near 0.34 step against the budget of 0.4. The reading offset's
+independence from the tone's phase against the clock was shown with an
+earlier drawing of the core and bank (0.002 step at tt, ``make
+detector_sweeps``) and was not repeated on this one. The budget as a table
+of random and systematic terms from their own runs is not built yet.
 
 7 Layout
 ========
@@ -529,16 +578,50 @@ spacing rules (layout/kit_rules.py) in ``make test``.
      - Size (um)
      - Arrangement
    * - lna_core
-     - 200.1 x 130.0
+     - 129.8 x 160.8
      - M1's 16 units and the mirror device in one interdigitated row with
-       dummies, M2's 8 units above, the DC block as four 20 um plates under
-       the M1 row, TopMetal1 over M1's sources
+       dummies, M2's 8 units above M1's right half, the DC block as four
+       20 um plates under the M1 row, TopMetal1 over M1's sources, the
+       cascode gate's capacitor over M1's left half with its bottom plate
+       on the source pads, and the six 40 um supply plates in a 3 x 2 array
+       on a TopMetal1 vdd sheet, their damping resistor beside the tank port
    * - tune_bank
-     - 137.0 x 190.3
+     - 139.5 x 199.0
      - 16 active units and a ring of dummies, the binary groups placed about
        the array's centre, the Metal4 lanes of one code side by side with
        wider gaps between codes, the switches in four rows below and the
-       drain resistors under them
+       drain resistors under them, the fixed capacitor beside the array on
+       a Metal5 sheet that carries a vdd label
+
+The RF wires of lna_core are listed below with their drawn lengths, each
+measured along the merged conductor from the farthest device terminal
+(KLayout on the built GDS of this revision). The longest is drain1,
+62.4 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Wire
+     - Length (um)
+     - Path
+   * - drain1
+     - 62.4
+     - farthest M1 unit along the Metal3 and Metal4 drain track to the
+       first strap, then up the strap to M2
+   * - g2 to its capacitor
+     - 46.2
+     - TopMetal1 tab and Metal3 strap to the last M2 unit
+   * - tank
+     - 38.0
+     - M2's drains to the tank port, 45.0 to the damping resistor
+   * - rf_s
+     - 40.0
+     - port at the TopMetal1 strap's centre to the end unit
+   * - rf_in to M1's gate
+     - 36.8
+     - TopMetal1 bar from the port to the farthest DC-block plate, then
+       about 1 um to the gate strap
 
 .. image:: lna_core.png
    :width: 48%
@@ -561,22 +644,22 @@ and the own rule check from ``make test`` in the same CI run.
      - LU.b and wide-metal spacing
      - Planted faults
    * - lna_core
-     - 26013
+     - 20876
      - pass
      - match
      - 0 violations
      - none listed
    * - tune_bank
-     - 26056
+     - 27752
      - pass
      - match
      - 0 violations
      - 2 of 2 caught
 
-The bank's code steps at tt, extracted, run from 37.8 to 44.0 fF against a
-mean of 40.5 fF (DNL -0.07 to +0.09 LSB), and its half-step unit from 18.4
-to 22.1 fF (``signoff sim signoff/balsa.toml tank --corner tt``, commit
-a220a21, whose bank is this revision's).
+The bank's code steps at tt, extracted and measured across the coil with
+the package, run from 36.5 to 45.8 fF against a mean of 40.9 fF (DNL
+-0.11 to +0.12 LSB), falling as the code rises, and its half-step unit is
+0.525 LSB (tank bench, CI).
 
 8 Model
 =======
@@ -591,7 +674,7 @@ mismatch figures.
 
 The model bench runs at every corner in CI. The table below compares
 the model's figures with the transistors' at the model's calibrated code.
-The model's code equals the calibration bench's at every corner.
+The NF column is the noise bench's worst code.
 
 .. list-table::
    :header-rows: 1
@@ -606,48 +689,50 @@ The model's code equals the calibration bench's at every corner.
      - Model NF (dB)
      - NF (dB)
    * - tt
-     - 9
-     - 24.051
-     - 23.959
-     - 0.092
-     - 0.0915
-     - 1.66
-     - 1.95
+     - 7
+     - 22.223
+     - 21.966
+     - 0.257
+     - 0.1002
+     - 1.60
+     - 2.00
    * - ss_hot
-     - 5
-     - 22.749
-     - 22.642
-     - 0.108
-     - 0.0214
-     - 1.99
-     - 2.28
+     - 3
+     - 21.302
+     - 21.037
+     - 0.265
+     - 0.0145
+     - 1.91
+     - 2.36
    * - ss_cold
-     - 5
-     - 25.025
-     - 24.932
-     - 0.093
-     - 0.0609
-     - 1.33
-     - 1.64
+     - 3
+     - 23.448
+     - 23.218
+     - 0.230
+     - 0.0416
+     - 1.26
+     - 1.68
    * - ff_cold
-     - 14
-     - 25.071
-     - 24.999
-     - 0.072
-     - 0.0756
-     - 1.30
-     - 1.59
+     - 11
+     - 22.872
+     - 22.566
+     - 0.306
+     - 0.0710
+     - 1.27
+     - 1.63
 
-The model's noise figure reads about 0.3 dB under the noise bench at every
-corner. It counts the source, Lg, Ls, the DC block, the gate network, M1's
-channel noise, the tank and the coil, and leaves out M2 and the bias
-mirror, whose noise the transistors of the noise bench carry. Its tilt agrees with the AC sweep's within 0.003 dB. Of its 500
-mismatch draws at tt, 499 choose code 9 and one code 8, whereas three of
-the eight transistor samples chose code 8. The model takes the comparator
-offset from its own block run (0.03 mV) and not the whole circuit's
-reading offset of -0.08 step, which puts the last decision at tt within
-0.05 step of the threshold. Both codes leave under 0.13 dB of tilt, so the
-yield figure holds either way.
+The model's tank comes from an AC deck that drives the tank from the
+board's ground, while the calibration's and the model bench's gain sweeps
+read the tank against the chip's vss (failure notes, 8.4). Behind the
+package the two differ by about 0.1 dB of tilt, so the model's code is the
+calibration's at tt and one below it at ss_hot, ss_cold and ff_cold. The
+model's gain is compared at its own code on both sides, and agrees within
+0.31 dB. The model's noise figure reads about 0.4 dB under the noise bench.
+It counts the source, Lg, Ls, the DC block, the gate network, M1's channel
+noise, the tank and the coil, and leaves out M2, the bias mirror and the
+package, whose noise the transistors of the noise bench carry. Its 500
+mismatch draws take no reading offset and no noise, so its yield of 100 %
+rests on the tilt a code alone.
 
 9 Typical performance curves
 ============================

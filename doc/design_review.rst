@@ -249,3 +249,65 @@ the schematic unless a row says otherwise.
        this is 3.3 ns after start is sampled, and 57 ns before the first
        held reading. Detector bench det_min_v; calibration bench held_mv
        at each strobe.
+
+4 Findings on the drawn core and the package
+============================================
+
+A review of the drawn-core landing ran the ac bench with a package model,
+an amplify-mode transient of the holds and cases between the locked rows.
+Three of its findings are closed below. The others (R20 to R26, R28 and
+R29, on the model, the clocked blocks' noise, the power-down mode and the
+error budget) are not closed yet, and the rows that they need are listed
+in signoff/pending where they are locked. The runs named here are the
+``.ci/run`` of commit 7de05d1 on a clean clone (CI) and the failure notes'
+attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - With cal_en low the holds parked at 0.74 V while thr sat near
+       10 mV, so each select pMOS's well, tied to thr, was 0.6 to 0.84 V
+       forward-biased, and the same junctions opened during holds.
+     - high
+     - Bootstrapped nMOS track switches, whose only n-wells sit on the
+       bootstrap capacitor's top plate, and a pMOS that parks hold at vdd
+       while cal_en is low (failure notes, 5.8).
+     - Row well_forward on the track_hold bench's well_forward_v, which
+       runs 105 ns with cal_en low before the calibrating cycles: 0.051 to
+       0.065 V at the four corners (CI), 0.054 V at ff, 1.32 V, 85 C and
+       droop_real_mv 0.216 mV there (BALSA blocks at the crossings, 3.1).
+   * - R19
+     - With a 1 nH vdd bondwire and a 0.3 nH vss downbond in the ac bench,
+       K fell to 0.40 to 0.68 at 5.6 GHz and code 0.
+     - high
+     - The package is in the bench board for every whole-circuit bench.
+       M2's gate is decoupled to M1's source, so the rails' movement with
+       M1's returning current no longer drives the cascode; 9.6 pF of
+       supply decoupling direct and 4.8 pF through 8 ohm (failure notes,
+       8.1).
+     - Row stability with the package: least K 1.233 at 10 GHz and code 15
+       (ss_cold), 1.233 to 1.309 over the corners (CI); rows gain, nf and
+       s11 with the package (CI); tests/test_package.py, which runs the ac
+       bench's own package check on its netlist and fails with the package
+       removed.
+   * - R27
+     - The package loop lay in series with the tank, so the resonance fell
+       near 1.7 GHz, the gain at 2.44 GHz to 7.7 to 11.6 dB, and every code
+       kept over 1.2 dB of tilt.
+     - high
+     - The fixed tank capacitance returns to vdd with the coil, the bank's
+       return crosses the on-chip decoupling, the bank's units grew to
+       6.5 um over 21 um switches and the fixed capacitor was resized
+       (failure notes, 8.1 and 8.2). The gain sweeps read the tank against
+       the chip's vss, as the mixer does (failure notes, 8.4).
+     - Row tune_range with the package: 13.95 % at ff_cold (CI); the tank
+       bench's resonance_ghz and package_shift_pct, +1.77 to +1.94 % at
+       code 8 (CI); rows gain (20.91 to 23.16 dB), cal_code, cal_tilt and
+       the mismatch and coil rows (CI).

@@ -947,6 +947,12 @@ Fix
         - 1.287 (10.0, 15)
         - 13.3 % (12.8 % at ff_cold)
         - 20.53 to 22.25
+      * - As above, bank of 6.5 um units, fixed capacitor 28 um (kept),
+          worst of the four corners in the CI run of commit 7de05d1
+        - extracted
+        - 1.233 (10.0, 15, ss_cold)
+        - 13.95 % at ff_cold (14.55 % at tt)
+        - 20.91 to 23.16 at the calibrated code
 
    Runs at the other corners with the kept circuit are in 8.2. With the
    package's inductances moved (0.5 to 3 nH on vdd, 0.1 to 1 nH on vss)
@@ -975,7 +981,11 @@ Fix
    ac bench's tilt crossed zero at code 2.80 (ss_hot), 3.02 (ss_cold),
    6.38 (tt) and 11.39 (ff_cold), both cells extracted. The 28 um
    capacitor moves every crossing about 0.4 code up, to leave about three
-   codes at each end.
+   codes at each end. In the CI run of commit 7de05d1 the range reads
+   14.55 % at tt and 13.95 % at ff_cold, and the search chose code 4 at
+   ss_hot and ss_cold, 7 at tt, 12 at ff_cold, 12 with the coil at 0.92 and
+   4 with it at 1.08, each the least-tilt code but the last, where code 3
+   (tilt -0.104 dB) and code 4 (+0.108 dB) are nearly tied.
 
 8.3 Fixed capacitor returned through 86 ohm
 -------------------------------------------
@@ -1011,3 +1021,27 @@ Fix
    tank against vss_ip. The same six AC decks reread that way gave the
    chosen code as the least-tilt code in all six (ngspice on copies of
    each run's calibration_ac.sp, outside CI).
+
+8.5 Ripple on det from the supply
+---------------------------------
+Symptom
+   Behind the package the detector bench read 10.4 mV of ripple on det at
+   ss_hot and a hold-step difference of 5.6 mV, against 0.23 to 0.32 mV and
+   0.37 to 0.67 mV before.
+Cause
+   Most of it was the reference. vss_ip moves by about 17 mV peak to peak
+   at the tone against the board's ground, and the bench read det against
+   the board. Read against vss_ip, which the holds and the comparator share,
+   the same transient gave 2.1 mV of ripple and -0.8 mV of hold-step
+   difference. What remains comes from the supply itself: the bank's share
+   of the tank's current crosses the decoupling, which leaves about 39 mV
+   peak to peak at the tone between vdd_ip and vss_ip, and det's 7.5 kohm
+   load from vdd passes part of it.
+Fix
+   The detector bench reads det and the holds against vss_ip. In the CI run
+   of commit 7de05d1 the ripple reads 1.81 mV (ss_hot) to 6.19 mV
+   (ff_cold) and the whole-circuit hold-step difference 0.90 to 2.51 mV,
+   while the reading offset, which holds both, stays at -0.049 to
+   -0.123 step. The ripple is over the plan's 0.5 mV and stays listed in
+   signoff/pending (detector_ripple). No fix has been tried yet; a filtered
+   supply for the detector's load, or more decoupling, are the candidates.

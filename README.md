@@ -21,45 +21,47 @@ Both band edges pass through the same amplifier, detector and holds, so detector
 
 ## 1 Results
 
-lna_core and tune_bank are drawn (layout/balsa_cells.tcl) and extracted by `signoff`. Their own configurations, signoff/lna_core.toml and signoff/tune_bank.toml, judge each block alone on its extracted netlist, the core with resistance and capacitance and the bank with capacitance. The whole-circuit benches of signoff/balsa.toml take both blocks extracted with capacitance only. The other blocks are schematic with estimated wire loads. Every row not met is listed in signoff/pending.
+lna_core and tune_bank are drawn (layout/balsa_cells.tcl) and extracted by `signoff`. Their own configurations, signoff/lna_core.toml and signoff/tune_bank.toml, judge each block alone on its extracted netlist and ideal rails, the core with resistance and capacitance and the bank with capacitance. The whole-circuit benches of signoff/balsa.toml take both blocks extracted with capacitance only, behind the package of the bench board (a 1 nH vdd bondwire and a 0.3 nH vss downbond, Q 15), and read the tank against the chip's vss, as the mixer does. The other blocks are schematic with estimated wire loads. Every row not met, and every part not built yet, is listed in signoff/pending.
 
-The first table gives the rows of the drawn blocks alone, from `signoff run signoff/lna_core.toml` and `signoff run signoff/tune_bank.toml` in `.ci/run` on a clean clone of commit e2b9e0f with an empty HOME (extracted; IHP SG13G2 kit 0.3.0, Magic 8.3.629, ngspice 45, signoff 1.6c). Both cells pass DRC and LVS there, and both planted bank faults are caught.
+The first table gives the rows of the drawn blocks alone, from `signoff run signoff/lna_core.toml` and `signoff run signoff/tune_bank.toml` in `.ci/run` on a clean clone of commit 7de05d1 with an empty HOME (extracted; IHP SG13G2 kit 0.3.0, Magic 8.3.629, ngspice 45, signoff 1.6c). Both cells pass DRC and LVS there, and both planted bank faults are caught. lna_core is 129.8 by 160.8 um (20,876 um2) and tune_bank 139.5 by 199.0 um (27,752 um2); the longest RF wire of the core is drain1, 62.4 um.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| s11 (core alone, with resistance) | at most -8 dB | -14.63 dB | -15.65 dB | -14.41 dB | -14.52 dB |
-| tune_range (bank alone) | at least 12 % | 14.53 % | 15.07 % | 15.15 % | 13.93 % |
+| s11 (core alone, with resistance) | at most -8 dB | -20.28 dB | -20.46 dB | -20.75 dB | -19.85 dB |
+| tune_range (bank alone) | at least 12 % | 16.04 % | 16.61 % | 16.69 % | 15.39 % |
 
-The second table gives each row's worst figure over the four corners, the eight mismatch samples and the two coil cases, from `signoff run signoff/balsa.toml` in the same `.ci/run` (verdict SIGNOFF PASS, 25 of 25 rows). The whole-circuit benches take lna_core and tune_bank extracted with capacitance (extracted C) and the other blocks as schematic with estimated wire loads; signoff's own table calls these rows "met on the schematic" because not every cell is drawn. The nf row with the drawn routing comes from a scratch copy of balsa.toml that extracts both cells with resistance (`signoff sim ... noise --corner tt,ss_hot`, run build/noise_rc, same commit, outside CI), and im3_slope from `make iip3-sweep` (same commit, outside CI).
+The second table gives each row's worst figure over the four corners, the eight mismatch samples and the two coil cases, from `signoff run signoff/balsa.toml` in the same `.ci/run`, which ended SIGNOFF OPEN with 26 of 29 rows met: the three rows of the power-down mode (pd_current, pd_current_hot, wake_time) have no circuit or bench yet and stand in signoff/pending. signoff's own table calls these rows "met on the schematic" because not every cell is drawn. The nf row with the drawn routing comes from a scratch copy of balsa.toml that extracts both cells with resistance (`signoff sim ... noise`, same commit, outside CI), and im3_slope from `make iip3-sweep` of commit e2b9e0f, before the package and the redrawn core.
 
 | Row | Limit | Worst figure (range) | Where | Netlist |
 |---|---|---|---|---|
-| gain | at least 15 dB | 22.64 dB (22.64 to 25.00) | ss_hot | extracted C |
-| nf | at most 4.5 dB | 2.28 dB (1.60 to 2.28), M1 gate 2.17 ohm | ss_hot | extracted C |
-| nf with the drawn routing | at most 4.5 dB | 2.74 dB (2.31 dB at tt), M1 gate 3.41 ohm, source routing 0.99 ohm | ss_hot | extracted R and C |
-| s11 | at most -8 dB | -14.82 dB (-16.33 to -14.82) | ss_hot | extracted C |
-| stability | K at least 1 | 6.89 (6.89 to 8.27) | ss_hot | extracted C |
-| power | at most 10 mW | 5.787 mW (codes 0, 8 and 15 within 6 uW) | tt | extracted C |
-| tune_range | at least 12 % | 14.20 % (14.20 to 15.47) | ff_cold | extracted C |
+| gain | at least 15 dB | 20.91 dB (20.91 to 23.16) | ss_hot | extracted C |
+| nf | at most 4.5 dB | 2.36 dB (1.63 to 2.36), M1 gate 2.17 ohm | ss_hot | extracted C |
+| nf with the drawn routing | at most 4.5 dB | 2.62 dB (1.79 to 2.62), M1 gate 3.41 ohm, source routing 0.98 ohm | ss_hot | extracted R and C |
+| s11 | at most -8 dB | -14.25 dB (-15.79 to -14.25) | ss_hot | extracted C |
+| stability | K at least 1 | 1.233 (1.233 to 1.309), at 10 GHz and code 15 | ss_cold | extracted C |
+| power | at most 10 mW | 5.779 mW (codes 0, 8 and 15 within 5 uW) | tt | extracted C |
+| tune_range | at least 12 % | 13.95 % (13.95 to 15.22), across the coil with the package | ff_cold | extracted C |
 | function_tt, cal_code | at most 1 LSB | 0 LSB at every corner | all | extracted C |
-| cal_tilt | at most 0.6 dB | 0.094 dB (0.022 to 0.094) | tt | extracted C |
-| cal_code_mismatch, cal_tilt_mismatch | 1 LSB, 0.6 dB | 1 LSB in samples 1, 3 and 4 and 0 in the other five, 0.125 dB | tt sample 4 | extracted C |
-| cal_code_coil, cal_tilt_coil | 1 LSB, 0.6 dB | 0 LSB, 0.049 dB | coil 0.92 | extracted C |
+| cal_tilt | at most 0.6 dB | 0.115 dB (0.045 to 0.115) | ss_cold | extracted C |
+| cal_code_mismatch, cal_tilt_mismatch | 1 LSB, 0.6 dB | 0 LSB in all 8 samples, 0.052 dB | tt sample 1 | extracted C |
+| cal_code_coil, cal_tilt_coil | 1 LSB, 0.6 dB | 1 LSB (coil 1.08), 0.108 dB | coil 1.08 | extracted C |
 | search_cycles | at most 32 | 30 | all | extracted C |
-| mid_tilt (stretch, printed) | none | -0.130 dB at tt (-0.896 to 0.924) | tt | extracted C |
-| detector_step | at least 15 mV | 24.58 mV (24.58 to 44.93) | tt | extracted C |
-| model_gain | at most 1 dB | 0.108 dB (0.072 to 0.108) | ss_hot | model against extracted C |
-| model_tilt_yield (stretch) | at least 95 % | 100 % of 500 draws, worst draw 0.125 dB | tt | model |
-| iip3 (stretch) | at least -12 dBm | -1.17 dBm, im3_slope 3.095 (2.5 ps); -1.18 dBm, 3.094 at the bench's 5 ps in the run of 2090f1b | tt | extracted C |
-| im3_slope (stretch, own) | 2.8 to 3.2 | 3.088 from -45 to -30 dBm | tt | schematic |
+| mid_tilt (stretch, printed) | none | 0.170 dB at tt (-0.708 to 1.186) | tt | extracted C |
+| detector_step | at least 15 mV | 18.47 mV (18.47 to 35.31) | ss_hot | extracted C |
+| model_gain | at most 1 dB | 0.306 dB (0.230 to 0.306) | ff_cold | model against extracted C |
+| model_tilt_yield (stretch) | at least 95 % | 100 % of 500 draws | tt | model |
+| iip3 (stretch) | at least -12 dBm | 2.38 dBm | tt | extracted C |
+| im3_slope (stretch, own) | 2.8 to 3.2 | 3.088 from -45 to -30 dBm, commit e2b9e0f | tt | schematic |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL in Icarus |
 | flow_setup, flow_hold, flow_route | at least 0 ns, at least 0 ns, 0 | 5.084 ns, 0.169 ns, 0 | slow and fast corners, 5% derate | routed cal_sar (OpenROAD flow) |
-| comparator_offset_low, _mid, _high (own) | sigma at most 1.5 mV | 1.32, 1.05 and 1.28 mV | tt, 8 seeds | schematic |
-| hold_step_mismatch (own) | at most 1 mV | 0.606 mV | tt sample 4 | schematic |
+| comparator_offset_low, _mid, _high (own) | sigma at most 1.5 mV | 1.27, 1.07 and 0.86 mV | tt, 8 seeds | schematic |
+| hold_step_mismatch (own) | at most 1 mV | 0.250 mV | tt sample 1 | schematic |
+| well_forward (own) | at most 0.1 V | 0.065 V (0.051 to 0.065) | ss_cold | schematic |
+| pd_current, pd_current_hot, wake_time | 1 uA, 1 uA, 100 ns | not built (signoff/pending) | | |
 
-Figures that no row judges, from the same run: the least-tilt code was 9 at tt, 5 at ss_hot and ss_cold, 14 at ff_cold, 13 with the coil at 0.92 and 5 at 1.08, and the search chose it every time. In mismatch samples 1, 3 and 4 it chose code 8 against 9, where the tilts are -0.12 and +0.10 dB and the last bit's held difference of 0.13 to 0.39 mV was outweighed by the sample's comparator offset. The detector's offset_step was -0.071 to -0.096 step over the four corners, and the step in the gain not chosen 9.8 mV (ss_cold, higher gain) to 29.2 mV. The loaded Q was 4.19 to 5.25, the half-step unit 0.520 to 0.523 LSB, and wake_ns 20.5 ns at tt. The datasheet gives the rest, with its curves.
+Figures that no row judges, from the same run: the least-tilt code was 7 at tt, 4 at ss_hot and ss_cold, 12 at ff_cold, 12 with the coil at 0.92 and 3 at 1.08, and the search chose it every time but the last, where it chose code 4 (+0.108 dB against -0.104 dB at code 3). The detector's offset_step was -0.049 to -0.123 step over the four corners. The package raised the tank's resonance at code 8 by 1.77 to 1.94 % against ideal rails, and the range on ideal rails is 15.74 to 17.09 %. The ripple on det before the holds open, 1.81 to 6.19 mV, is over the plan's 0.5 mV (signoff/pending, detector_ripple). The loaded Q was 3.96 to 4.93, the half-step unit 0.522 to 0.528 LSB, and wake_ns 20.5 ns at tt (45.1 ns at ss_cold, `signoff sim signoff/balsa.toml power`, same commit). The datasheet gives the rest, with its curves.
 
-`.ci/run` on a clean clone of commit 2090f1b, whose circuits, layout and benches are this revision's, took 2362 s (39.4 minutes) on 8 cores with nothing else running, of which the balsa spec check took 2229 s and its faults 88 s; all three configurations ended SIGNOFF PASS. It repeated every figure above to the last digit except iip3, whose bench now steps at 5 ps rather than 2.5 ps: -1.18 dBm with an im3_slope of 3.094. One calibration run, the 670 ns transient with its 16-code AC sweep, took 840 to 933 s with eight runs side by side (run of e2b9e0f). The run of e2b9e0f took 3071 s, because its 2.5 ps iip3 bench started last (failure notes, 2.6).
+`.ci/run` on a clean clone of commit 7de05d1 took 2083 s (34.7 minutes) on 8 cores with nothing else running, of which the balsa spec check took 1977 s and its faults 65 s; balsa.toml ended SIGNOFF OPEN (the power-down rows) and lna_core.toml and tune_bank.toml SIGNOFF PASS.
 
 ## 2 Ports
 
@@ -80,7 +82,7 @@ The top level `balsa` (cells/balsa.sp) has these ports.
 | select | in | the 2.48 GHz track-and-hold takes the detector threshold while high |
 | strobe | in | comparator clock, evaluates while high |
 | comp_out | out | high when the tank amplitude at 2.40 GHz exceeds that at 2.48 GHz, or in the range step when the detector signal exceeds its threshold |
-| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V, reached through the package (1 nH and 0.3 nH in the bench board); the mixer's input returns to vss |
 
 ## 3 Building and testing
 
@@ -117,6 +119,6 @@ The project needs these tools, which its machine provides: ngspice 45 with its X
 
 The detector could not reach 15 mV a step as a bare square-law device on an rppd load within the allowed tank loading and output resistance. Its detected current is taken through a replica subtraction and filtered mirrors to the rppd load, and the range input switches the mirror gain (20 or 13 fingers against the reference) rather than the load. The threshold is an rppd divider at 0.29 vdd rather than a replica, because a replica threshold ranked the corners the wrong way. The comparator has complementary input pairs, so that it decides over the detector's whole output range.
 
-The comparator's input pairs are sized for offset (1.05 to 1.32 mV sigma over the input range), which makes its decision at 1 mV of input take up to 5.15 ns (ss_hot) against the plan's 2 ns. Its budget is now a decision within 10 ns, because strobe is high for a whole 20 ns cycle and comp_out is sampled on the edge that ends it.
+The comparator's input pairs are sized for offset (0.86 to 1.27 mV sigma over the input range), which makes its decision at 1 mV of input take up to 5.15 ns (ss_hot) against the plan's 2 ns. Its budget is now a decision within 10 ns, because strobe is high for a whole 20 ns cycle and comp_out is sampled on the edge that ends it.
 
-The amplifier wakes up through a transmission gate across the gate-feed resistor while wake is high, and start is sampled 50 ns after the supply is valid. At ss_cold the core current comes within 1% of its final value 53.3 ns after the supply is valid (power bench, extracted), 3.3 ns after start is sampled, so the wake-up ends before the calibration's first held reading (60 ns after the launch edge) rather than before start. The DC block is 2.4 pF rather than 3 pF, which centres the input match with the drawn gate wiring. The detector takes the tank through 62 fF, so that det stays above the output mirror's saturation at the drawn core's gain. These are recorded in the failure notes.
+The amplifier wakes up through a transmission gate across the gate-feed resistor while wake is high, and start is sampled 50 ns after the supply is valid. With the package in the board the core current comes within 1% of its final value 45.1 ns after the supply is valid at ss_cold (power bench, extracted), before start is sampled. The DC block is 2.4 pF rather than 3 pF, which centres the input match with the drawn gate wiring. The detector takes the tank through 62 fF, so that det stays above the output mirror's saturation at the drawn core's gain. M2's gate is decoupled to M1's source rather than to a rail, the fixed tank capacitance returns to vdd, and the track-and-holds use bootstrapped nMOS switches rather than transmission gates. The ripple on det exceeds the plan's 0.5 mV behind the package (signoff/pending). These are recorded in the failure notes.
