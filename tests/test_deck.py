@@ -44,9 +44,10 @@ def test_every_level_is_altered_on_its_source():
         assert f"  alter v{name} dc = $&level_{name}" in lines
 
 
-def test_sweep_in_ngspice_sets_the_code(tmp_path):
-    """ngspice itself runs the sweep on four resistors and echoes the levels."""
-    text = f"""* code sweep
+def run_on_code_sources(tmp_path, name, circuit, control):
+    """ngspice's output for the code sources on four resistors at 1.2 V,
+    with the given circuit lines and control lines."""
+    text = f"""* {name}
 .param vdd=1.2 code=0
 vdd vdd 0 {{vdd}}
 {deck.code_sources()}
@@ -54,8 +55,20 @@ r3 c3i 0 1k
 r2 c2i 0 1k
 r1 c1i 0 1k
 r0 c0i 0 1k
+{circuit}
 .control
-let code = 0
+{control}
+.endc
+.end
+"""
+    path = tmp_path / f"{name.replace(' ', '_')}.sp"
+    path.write_text(text)
+    return subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True).stdout
+
+
+def test_sweep_in_ngspice_sets_the_code(tmp_path):
+    """ngspice itself runs the sweep on four resistors and echoes the levels."""
+    control = f"""let code = 0
 while code < 16
   set code_now = "$&code"
 {deck.code_alter_lines()}
@@ -63,15 +76,10 @@ while code < 16
   let word = 8*v(c3i)/1.2 + 4*v(c2i)/1.2 + 2*v(c1i)/1.2 + v(c0i)/1.2
   echo "word_$code_now = $&word"
   let code = $code_now + 1
-end
-.endc
-.end
-"""
-    path = tmp_path / "sweep.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
-    words = dict(re.findall(r"word_(\d+) = ([-\d.e+]+)", result.stdout))
-    assert len(words) == 16, result.stdout[-2000:]
+end"""
+    output = run_on_code_sources(tmp_path, "code sweep", "", control)
+    words = dict(re.findall(r"word_(\d+) = ([-\d.e+]+)", output))
+    assert len(words) == 16, output[-2000:]
     for code, word in words.items():
         assert float(word) == pytest.approx(int(code), abs=1e-6)
 
@@ -80,25 +88,9 @@ def test_gain_sweep_reads_the_tank_against_the_ip_vss(tmp_path):
     """A tank of 1 V on an IP vss of 0.5 V (in phase) is 0.5 V to the mixer,
     0 dB against the 0.5 V reference, where the board's ground would read
     6 dB; the edges' tilt is zero because the sources are flat."""
-    text = f"""* gain sweep reference
-.param vdd=1.2 code=0
-vdd vdd 0 {{vdd}}
-{deck.code_sources()}
-r3 c3i 0 1k
-r2 c2i 0 1k
-r1 c1i 0 1k
-r0 c0i 0 1k
-vt tank 0 dc 0 ac 1
-vs vss_ip 0 dc 0 ac 0.5
-.control
-{deck.gain_sweep_control(2.40e9, 2.48e9)}
-.endc
-.end
-"""
-    path = tmp_path / "reference.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
-    values = measure.figures(result.stdout, deck.gain_sweep_names())
+    circuit = "vt tank 0 dc 0 ac 1\nvs vss_ip 0 dc 0 ac 0.5"
+    output = run_on_code_sources(tmp_path, "gain sweep reference", circuit, deck.gain_sweep_control(2.40e9, 2.48e9))
+    values = measure.figures(output, deck.gain_sweep_names())
     for code in range(16):
         assert values[f"gmid_{code}"] == pytest.approx(0.0, abs=1e-6)
         assert values[f"glow_{code}"] - values[f"ghigh_{code}"] == pytest.approx(0.0, abs=1e-9)
