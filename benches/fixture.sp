@@ -5,8 +5,10 @@
 * the bias reference iref (250 uA, 4 mA / 16 into the mirror), the start-up
 * input wki and the logic inputs c3i c2i c1i c0i hsi rgi toi tli thi sli sti cei.
 
-* 50 ohm source at 290 K, external Lg and Ls
-rs      src in 50 temp=16.85
+* 50 ohm source, external Lg and Ls
+* The source resistor is noiseless because the noise bench adds its 290 K
+* noise in F itself. ngspice 45 counts a resistor given temp=16.85 at 317 K.
+rs      src in 50 noisy=0
 xlg     in rf_in bond_coil l=9.3n
 xls     rf_s 0 bond_coil l=0.55n
 

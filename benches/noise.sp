@@ -29,9 +29,9 @@ vst     sti 0 0
 vce     cei 0 0
 
 .control
-* the source resistor sits at 290 K, so F is the input-referred noise over
-* that resistor's own 4kTR; loop values live in shell variables because each
-* analysis opens a new plot
+* the source resistor is noiseless, so the input-referred noise is the
+* amplifier's own and F adds it to the source's 4kTR at 290 K; loop values
+* live in shell variables because each analysis opens a new plot
 set nf_worst = -1
 set nf_code = -1
 let code = 0
@@ -40,7 +40,7 @@ while code < 16
   alterparam code = $code_now
   reset
   noise v(tank) vsrc lin 1 2.44e9 2.44e9
-  let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+  let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
   echo "nf_db_code$code_now = $&nf"
   if nf > $nf_worst
     set nf_worst = "$&nf"
