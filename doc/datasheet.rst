@@ -170,11 +170,14 @@ vss, as the mixer reads them.
        (SIGNOFF OPEN, 26 of 29 rows met, the three rows of the power-down
        mode not built and listed in signoff/pending), lna_core.toml and
        tune_bank.toml (both SIGNOFF PASS)
+   * - NS
+     - the noise bench of balsa.toml at commit b13944b, which counts the
+       50 ohm source at 290 K at every corner (``signoff sim
+       signoff/balsa.toml noise``, one corner a run)
    * - RC
-     - the noise bench of balsa.toml with lna_core and tune_bank extracted
-       with resistance and capacitance, from a scratch copy of the
-       configuration (``signoff sim ... noise --corner
-       tt,ss_hot,ss_cold,ff_cold``, same commit)
+     - the same noise bench with lna_core and tune_bank extracted with
+       resistance and capacitance, from a scratch copy of the
+       configuration (one corner a run, commit b13944b)
    * - SW
      - ``make iip3-sweep``, the two-tone level sweep at tt, of commit
        e2b9e0f, before the package and the redrawn core
@@ -205,15 +208,15 @@ estimated wire loads.
      - ss_hot
      - extracted C
      - CI
-   * - Noise figure, 2.44 GHz, worst of 16 codes
+   * - Noise figure, 2.44 GHz, 290 K source, worst of 16 codes
      - at most 4.5 dB
-     - 2.36 dB (1.63 to 2.36)
+     - 2.12 dB (1.35 to 2.12)
      - ss_hot
      - extracted C
-     - CI
+     - NS
    * - Noise figure with the drawn routing resistance
      - at most 4.5 dB
-     - 2.62 dB (1.79 to 2.62), M1 gate 3.41 ohm, source 0.98 ohm
+     - 2.39 dB (1.51 to 2.39), M1 gate 3.41 ohm, source 0.98 ohm
      - ss_hot
      - extracted R and C
      - RC
@@ -674,7 +677,7 @@ mismatch figures.
 
 The model bench runs at every corner in CI. The table below compares
 the model's figures with the transistors' at the model's calibrated code.
-The NF column is the noise bench's worst code.
+The NF column is the noise bench's worst code (run NS of section 4).
 
 .. list-table::
    :header-rows: 1
@@ -695,7 +698,7 @@ The NF column is the noise bench's worst code.
      - 0.257
      - 0.1002
      - 1.60
-     - 2.00
+     - 1.74
    * - ss_hot
      - 3
      - 21.302
@@ -703,7 +706,7 @@ The NF column is the noise bench's worst code.
      - 0.265
      - 0.0145
      - 1.91
-     - 2.36
+     - 2.12
    * - ss_cold
      - 3
      - 23.448
@@ -711,7 +714,7 @@ The NF column is the noise bench's worst code.
      - 0.230
      - 0.0416
      - 1.26
-     - 1.68
+     - 1.40
    * - ff_cold
      - 11
      - 22.872
@@ -719,7 +722,7 @@ The NF column is the noise bench's worst code.
      - 0.306
      - 0.0710
      - 1.27
-     - 1.63
+     - 1.35
 
 The model's tank comes from an AC deck that drives the tank from the
 board's ground, while the calibration's and the model bench's gain sweeps
@@ -727,7 +730,8 @@ read the tank against the chip's vss (failure notes, 8.4). Behind the
 package the two differ by about 0.1 dB of tilt, so the model's code is the
 calibration's at tt and one below it at ss_hot, ss_cold and ff_cold. The
 model's gain is compared at its own code on both sides, and agrees within
-0.31 dB. The model's noise figure reads about 0.4 dB under the noise bench.
+0.31 dB. The model's noise figure reads 0.07 dB (ff_cold) to 0.18 dB
+(ss_hot) under the noise bench's at the model's own code (run NS).
 It counts the source, Lg, Ls, the DC block, the gate network, M1's channel
 noise, the tank and the coil, and leaves out M2, the bias mirror and the
 package, whose noise the transistors of the noise bench carry. Its 500

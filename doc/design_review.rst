@@ -255,10 +255,11 @@ the schematic unless a row says otherwise.
 
 A review of the drawn-core landing ran the ac bench with a package model,
 an amplify-mode transient of the holds and cases between the locked rows.
-Three of its findings are closed below. The others (R20 to R26, R28 and
-R29, on the model, the clocked blocks' noise, the power-down mode and the
-error budget) are not closed yet, and the rows that they need are listed
-in signoff/pending where they are locked. The runs named here are the
+Three of its findings are closed below, with a later one on the noise
+bench (R30). The others (R20 to R26, R28 and R29, on the model, the
+clocked blocks' noise, the power-down mode and the error budget) are not
+closed yet, and the rows that they need are listed in signoff/pending
+where they are locked. The runs named here are the
 ``.ci/run`` of commit 7de05d1 on a clean clone (CI) and the failure notes'
 attempts.
 
@@ -311,3 +312,9 @@ attempts.
        bench's resonance_ghz and package_shift_pct, +1.77 to +1.94 % at
        code 8 (CI); rows gain (20.91 to 23.16 dB), cal_code, cal_tilt and
        the mismatch and coil rows (CI).
+   * - R30
+     - The noise bench's source, given temp=16.85, sat at 317 K, so every
+       NF read 0.24 to 0.28 dB high.
+     - low
+     - Noiseless source, F adds 4kTR at 290 K (failure notes, 2.8).
+     - tests/test_noise_source.py at 27, 85 and -40 C.

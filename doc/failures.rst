@@ -181,6 +181,25 @@ Fix
    the coil current, so that each window is exactly 200 points and five
    periods. The same copy then reads wake_ns 20.5 ns at ss_passive_fast.
 
+2.8 Noise figure read with a hot source
+---------------------------------------
+Symptom
+   The noise bench read 2.00 dB at tt and 2.36 dB at ss_hot (extracted C,
+   worst code), while a noiseless two-port placed behind the fixture's
+   source read 0.387 dB and a matched 50 ohm resistor at 290 K read
+   3.21 dB, at 27, 85 and -40 C alike (tests/test_noise_source.py).
+Cause
+   The bench. The fixture gave the source resistor temp=16.85 to hold it
+   at 290 K, but ngspice 45 counts such a resistor's noise at 317 K
+   whatever the circuit's temperature. Every noise figure read 0.24 to
+   0.28 dB high.
+Fix
+   The source resistor is noiseless, and the noise bench takes
+   F = 1 + inoise^2 / (4 k 290 K 50 ohm). The two known cases then read
+   0 dB and 3.01 dB at all three temperatures, and the noise bench of
+   commit b13944b read 1.74 dB at tt and 2.12 dB at ss_hot (1.35 to
+   2.12 dB over the corners), with no change to the circuit.
+
 3 Calibration chain
 ===================
 

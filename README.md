@@ -30,13 +30,13 @@ The first table gives the rows of the drawn blocks alone, from `signoff run sign
 | s11 (core alone, with resistance) | at most -8 dB | -20.28 dB | -20.46 dB | -20.75 dB | -19.85 dB |
 | tune_range (bank alone) | at least 12 % | 16.04 % | 16.61 % | 16.69 % | 15.39 % |
 
-The second table gives each row's worst figure over the four corners, the eight mismatch samples and the two coil cases, from `signoff run signoff/balsa.toml` in the same `.ci/run`, which ended SIGNOFF OPEN with 26 of 29 rows met: the three rows of the power-down mode (pd_current, pd_current_hot, wake_time) have no circuit or bench yet and stand in signoff/pending. signoff's own table calls these rows "met on the schematic" because not every cell is drawn. The nf row with the drawn routing comes from a scratch copy of balsa.toml that extracts both cells with resistance (`signoff sim ... noise`, same commit, outside CI), and im3_slope from `make iip3-sweep` of commit e2b9e0f, before the package and the redrawn core.
+The second table gives each row's worst figure over the four corners, the eight mismatch samples and the two coil cases, from `signoff run signoff/balsa.toml` in the same `.ci/run`, which ended SIGNOFF OPEN with 26 of 29 rows met: the three rows of the power-down mode (pd_current, pd_current_hot, wake_time) have no circuit or bench yet and stand in signoff/pending. signoff's own table calls these rows "met on the schematic" because not every cell is drawn. The two nf rows come from the noise bench of commit b13944b, which has the circuits and layout of 7de05d1 and counts the 50 ohm source at 290 K at every corner (`signoff sim signoff/balsa.toml noise`, one corner a run, outside CI). The row with the drawn routing comes from a scratch copy of balsa.toml that extracts both cells with resistance. im3_slope comes from `make iip3-sweep` of commit e2b9e0f, before the package and the redrawn core.
 
 | Row | Limit | Worst figure (range) | Where | Netlist |
 |---|---|---|---|---|
 | gain | at least 15 dB | 20.91 dB (20.91 to 23.16) | ss_hot | extracted C |
-| nf | at most 4.5 dB | 2.36 dB (1.63 to 2.36), M1 gate 2.17 ohm | ss_hot | extracted C |
-| nf with the drawn routing | at most 4.5 dB | 2.62 dB (1.79 to 2.62), M1 gate 3.41 ohm, source routing 0.98 ohm | ss_hot | extracted R and C |
+| nf | at most 4.5 dB | 2.12 dB (1.35 to 2.12), M1 gate 2.17 ohm | ss_hot | extracted C |
+| nf with the drawn routing | at most 4.5 dB | 2.39 dB (1.51 to 2.39), M1 gate 3.41 ohm, source routing 0.98 ohm | ss_hot | extracted R and C |
 | s11 | at most -8 dB | -14.25 dB (-15.79 to -14.25) | ss_hot | extracted C |
 | stability | K at least 1 | 1.233 (1.233 to 1.309), at 10 GHz and code 15 | ss_cold | extracted C |
 | power | at most 10 mW | 5.779 mW (codes 0, 8 and 15 within 5 uW) | tt | extracted C |
