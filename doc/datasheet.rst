@@ -43,7 +43,8 @@ The signal chain is shown below.
 ======
 
 The top level ``balsa`` (cells/balsa.sp) has these pins. cal_sar drives the
-logic inputs through sg13g2_buf_2 cells.
+logic inputs through sg13g2_buf_2 cells. A stiffer driver on code3 to code0
+and half_step lowers the Rollett K (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +233,8 @@ estimated wire loads.
      - ff_cold
      - extracted R and C
      - CI
-   * - Least Rollett K, 0.1 to 10 GHz, 16 codes
+   * - Least Rollett K, 0.1 to 10 GHz, 16 codes, port 2 referred to the
+       board's ground, logic inputs driven by sg13g2_buf_2 cells
      - at least 1
      - 1.233 (1.233 to 1.309), at 10 GHz and code 15
      - ss_cold
@@ -390,12 +392,14 @@ case but the last, where it chose code 4, whose tilt (+0.108 dB) is
 was also read with the ac bench's second port referred to the chip's vss
 rather than the board's ground, on the schematic outside the bench: K was
 2.53 at tt and 2.40 at ss_hot, above the 1.61 and 1.54 that the bench's
-board-referred port gave on the same schematic, so the bench keeps the
-lower. The package raises the tank's resonance at code 8 by 1.77 to
-1.94 % against ideal rails (tank bench, CI), because the bank's return
-crosses the supply decoupling in series with the package loop. The block
-figures at the crossings of the supply, temperature and passive corners
-are given in BALSA blocks at the crossings, sections 2 to 5.
+board-referred port gave on the same schematic. On the extracted core the
+chip-referred K is the lower of the two at ss_hot, code 0, near 10 GHz,
+and the ac bench does not measure it. The package raises the tank's
+resonance at code 8 by 1.77 to 1.94 % against ideal rails (tank bench,
+CI), because the bank's return crosses the supply decoupling in series
+with the package loop. The block figures at the crossings of the supply,
+temperature and passive corners are given in BALSA blocks at the
+crossings, sections 2 to 5.
 
 5 Calibration sequence and timing
 =================================
@@ -403,9 +407,15 @@ are given in BALSA blocks at the crossings, sections 2 to 5.
 The supply and iref must be valid before wake falls. wake is high for 20 ns
 after that, and ties M1's gate to the mirror through a transmission gate
 around the 18 um rppd gate feed, so the 2.4 pF DC block charges in a few
-nanoseconds. start may be sampled 50 ns after the supply is valid. The
-benches ramp the supply over 20 ns, hold wake until 40 ns and raise start
-at 62 ns, which the 50 MHz clock samples at 70 ns (the launch edge).
+nanoseconds. start may be sampled 50 ns after the supply is valid when
+the supply ramps over 20 ns. The benches ramp the supply over 20 ns, hold
+wake until 40 ns and raise start at 62 ns, which the 50 MHz clock samples
+at 70 ns (the launch edge). After a 1 ns ramp of the supply and iref at
+ss_cold, the core current was not yet within 1 % of its final value when
+start was sampled 50 ns after the supply became valid, so that condition
+fails there. A whole calibration after such a ramp still chose a code
+within 1 LSB of the least-tilt code (runs outside CI, lna_core and
+tune_bank extracted, package in the board).
 
 A range step follows in cycles 1 to 4 at code 8 and 2.40 GHz in the higher
 gain. track_lo follows the detector while track_hi, with select high,
@@ -498,8 +508,9 @@ and clears the bit on trial.
 
 The wake-up at tt comes from CI and at the other corners from PW, with
 lna_core and tune_bank extracted with capacitance and the package in the
-board. 20.5 ns is the window in which wake falls. At ss_cold the current
-settles 45.1 ns after the supply is valid, 4.9 ns before start is sampled.
+board. 20.5 ns is the window in which wake falls. At ss_cold, after the
+benches' 20 ns supply ramp, the current settles 45.1 ns after the supply
+is valid, 4.9 ns before start is sampled.
 The held differences come from CI. The closest decisions are bit 2 at
 ss_hot (1.2 mV) and ss_cold (3.8 mV), where trial 4 lies near the crossing
 in the search state; either neighbouring code leaves under 0.2 dB of tilt.

@@ -38,7 +38,7 @@ The second table gives each row's worst figure over the four corners, the eight 
 | nf | at most 4.5 dB | 2.12 dB (1.35 to 2.12), M1 gate 2.17 ohm | ss_hot | extracted C |
 | nf with the drawn routing | at most 4.5 dB | 2.39 dB (1.51 to 2.39), M1 gate 3.41 ohm, source routing 0.98 ohm | ss_hot | extracted R and C |
 | s11 | at most -8 dB | -14.25 dB (-15.79 to -14.25) | ss_hot | extracted C |
-| stability | K at least 1 | 1.233 (1.233 to 1.309), at 10 GHz and code 15 | ss_cold | extracted C |
+| stability | K at least 1 | 1.233 (1.233 to 1.309), at 10 GHz and code 15, port 2 referred to the board's ground, logic inputs driven by sg13g2_buf_2 cells (the chip-referred K, lower at ss_hot, code 0, near 10 GHz, is not measured) | ss_cold | extracted C |
 | power | at most 10 mW | 5.779 mW (codes 0, 8 and 15 within 5 uW) | tt | extracted C |
 | tune_range | at least 12 % | 13.95 % (13.95 to 15.22), across the coil with the package | ff_cold | extracted C |
 | function_tt, cal_code | at most 1 LSB | 0 LSB at every corner | all | extracted C |
@@ -73,7 +73,7 @@ The top level `balsa` (cells/balsa.sp) has these ports.
 | rf_s | inout | M1 source, to the external Ls |
 | tank | out | tank node, to the mixer |
 | iref | in | bias reference current, 250 uA into the 1:16 mirror |
-| wake | in | high for 20 ns after the supply and iref are valid, ties M1's gate to the mirror while the amplifier starts; start may be sampled 50 ns after the supply is valid |
+| wake | in | high for 20 ns after the supply and iref are valid, ties M1's gate to the mirror while the amplifier starts; start may be sampled 50 ns after the supply is valid when the supply ramps over 20 ns |
 | code3 to code0 | in | bank code, high adds capacitance |
 | half_step | in | high puts the half-step unit in the tank (amplifying), low during the search |
 | cal_en | in | powers the detector, both track-and-holds and the comparator |
@@ -121,4 +121,4 @@ The detector could not reach 15 mV a step as a bare square-law device on an rppd
 
 The comparator's input pairs are sized for offset (0.86 to 1.27 mV sigma over the input range), which makes its decision at 1 mV of input take up to 5.15 ns (ss_hot) against the plan's 2 ns. Its budget is now a decision within 10 ns, because strobe is high for a whole 20 ns cycle and comp_out is sampled on the edge that ends it.
 
-The amplifier wakes up through a transmission gate across the gate-feed resistor while wake is high, and start is sampled 50 ns after the supply is valid. With the package in the board the core current comes within 1% of its final value 45.1 ns after the supply is valid at ss_cold (power bench, extracted), before start is sampled. The DC block is 2.4 pF rather than 3 pF, which centres the input match with the drawn gate wiring. The detector takes the tank through 62 fF, so that det stays above the output mirror's saturation at the drawn core's gain. M2's gate is decoupled to M1's source rather than to a rail, the fixed tank capacitance returns to vdd, and the track-and-holds use bootstrapped nMOS switches rather than transmission gates. The ripple on det exceeds the plan's 0.5 mV behind the package (signoff/pending). These are recorded in the failure notes.
+The amplifier wakes up through a transmission gate across the gate-feed resistor while wake is high, and start is sampled 50 ns after the supply is valid. After the benches' 20 ns supply ramp, with the package in the board, the core current comes within 1% of its final value 45.1 ns after the supply is valid at ss_cold (power bench, extracted), before start is sampled. After a 1 ns ramp of the supply and iref at ss_cold it was not yet within 1% when start was sampled 50 ns after the supply became valid, so that condition fails there, though a whole calibration after such a ramp still chose a code within 1 LSB of the least-tilt code (runs outside CI, extracted). The DC block is 2.4 pF rather than 3 pF, which centres the input match with the drawn gate wiring. The detector takes the tank through 62 fF, so that det stays above the output mirror's saturation at the drawn core's gain. M2's gate is decoupled to M1's source rather than to a rail, the fixed tank capacitance returns to vdd, and the track-and-holds use bootstrapped nMOS switches rather than transmission gates. The ripple on det exceeds the plan's 0.5 mV behind the package (signoff/pending). These are recorded in the failure notes.
