@@ -174,7 +174,8 @@ vss, as the mixer reads them.
    * - NS
      - the noise bench of balsa.toml at commit b13944b, which counts the
        50 ohm source at 290 K at every corner (``signoff sim
-       signoff/balsa.toml noise``, one corner a run)
+       signoff/balsa.toml noise``, one corner a run), and the same figures
+       from ``.ci/run`` of commit d0836dd on a clean clone
    * - RC
      - the same noise bench with lna_core and tune_bank extracted with
        resistance and capacitance, from a scratch copy of the
