@@ -3,11 +3,11 @@
 # ==============================================================================
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import deck
 import measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,8 +31,7 @@ def noise_figure_db(tmp_path, two_port, temp, fixture=None, noise=None):
     fixture = fixture if fixture is not None else (ROOT / "benches/fixture.sp").read_text()
     noise = noise if noise is not None else (ROOT / "benches/noise.sp").read_text()
     source, analysis, arithmetic = bench_lines(fixture, noise)
-    deck = tmp_path / f"source_{temp}.sp"
-    deck.write_text(f"""* noise bench source at {temp} C
+    text = f"""* noise bench source at {temp} C
 .temp {temp}
 vsrc  src 0 dc 0 ac 1
 {source}
@@ -44,11 +43,8 @@ etank tank 0 in 0 10
 echo "nf_db = $&nf"
 .endc
 .end
-""")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise measure.MeasureError(f"ngspice exit {done.returncode}")
-    return measure.figures(done.stdout + done.stderr, ["nf_db"])["nf_db"]
+"""
+    return measure.figures(deck.run(text, tmp_path, f"source_{temp}"), ["nf_db"])["nf_db"]
 
 
 @pytest.mark.parametrize("temp", TEMPERATURES)
